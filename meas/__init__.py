@@ -1,0 +1,1 @@
+"""Loncaf measurement scripts: raw-file reading, filter fitting, noise, THD, settling."""

@@ -1,0 +1,40 @@
+import numpy as np
+import pytest
+
+from meas import distortion
+
+
+def tone(h2=0.0, h3=0.0, f=100e3, periods=10, points=4000, offset=10e-6, jitter=False):
+    time = np.linspace(0, periods / f, points)
+    if jitter:
+        rng = np.random.default_rng(7)
+        time = np.sort(np.concatenate([[0, periods / f], rng.uniform(0, periods / f, points - 2)]))
+    w = 2 * np.pi * f * time
+    signal = offset + 10e-6 * (np.sin(w) + h2 * np.sin(2 * w + 0.3) + h3 * np.sin(3 * w - 1.1))
+    return time, signal
+
+
+def test_known_thd():
+    time, signal = tone(h2=0.01, h3=0.005)
+    assert distortion.thd_pct(time, signal, 100e3, 4) == pytest.approx(100 * np.hypot(0.01, 0.005), rel=1e-3)
+
+
+def test_uneven_time_steps():
+    time, signal = tone(h2=0.003, points=20000, jitter=True)
+    assert distortion.thd_pct(time, signal, 100e3, 4) == pytest.approx(0.3, rel=2e-2)
+
+
+def test_pure_tone_is_clean():
+    time, signal = tone()
+    assert distortion.thd_pct(time, signal, 100e3, 4) < 1e-3
+
+
+def test_amplitude():
+    time, signal = tone(h2=0.02)
+    assert distortion.amplitude(time, signal, 100e3, 4) == pytest.approx(10e-6, rel=1e-4)
+
+
+def test_too_short_fails():
+    time, signal = tone(periods=2)
+    with pytest.raises(ValueError):
+        distortion.thd_pct(time, signal, 100e3, 4)
