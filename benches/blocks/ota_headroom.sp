@@ -1,0 +1,112 @@
+loncaf_ota headroom over the vrz range
+.options sparse
+
+* supply and references
+vdd vdd 0 {vdd}
+vcm cm 0 0.85
+vdif zz cm 0
+rz zz z 100
+rvrz cm vrz 100
+
+* bias currents
+iisn 0 isn 6.5u
+risn isn isnq 1meg
+visnq isnq 0 0.6
+iisp isp 0 6.5u
+risp isp ispq 1meg
+vispq ispq 0 {vdd-0.7}
+
+* legs held at the ends of their ranges
+vxm fb 0 0.85
+vamx xm fb 0
+vxp pb 0 {vdd/2}
+vamp xp pb 0
+
+xdut z vrz xm xp isn isp vdd 0 loncaf_ota
+
+.control
+set num_threads=1
+let vmid = v(vdd)
+op
+let vmid = v(vdd)/2
+let vplo = vmid - 0.2
+let vphi = vmid + 0.2
+
+foreach kk 1 1.69
+  let ibias = 6.5e-6*$kk
+  alter @iisn[dc] = $&ibias
+  alter @iisp[dc] = $&ibias
+  let lo = 0
+  let hi = 0
+  let at85 = 10
+  foreach vr 0.700 0.725 0.750 0.775 0.800 0.825 0.850 0.875 0.900 0.925 0.950 0.975 1.000 1.025 1.050 1.075 1.100 1.125 1.150 1.175 1.200 1.225 1.250 1.275 1.300
+    alter @vcm[dc] = $vr
+    let mvr = 10
+    foreach vx 0.75 0.95
+      alter @vxm[dc] = $vx
+      foreach side lo hi
+        if $side eq lo
+          alter @vxp[dc] = $&vplo
+        else
+          alter @vxp[dc] = $&vphi
+        end
+        dc vdif -0.25 0.25 1m
+        let ixm = i(vamx)
+        meas dc vneg when ixm=-10e-6
+        meas dc vzero when ixm=0
+        meas dc vpos when ixm=10e-6
+        foreach vin $&vneg $&vzero $&vpos
+          alter @vdif[dc] = $vin
+          op
+          foreach d xma xmb
+            let mg = abs(@m.xdut.{$d}.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.{$d}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+            if mg < mvr
+              let mvr = mg
+              set worst = "$d at vrz $vr, xm $vx, xp $side"
+            end
+          end
+          foreach d xmi0 xmt1 xmt2 xmt3 xmt4 xmi1 xncb xna0 xna1 xka0 xka1 xnb0 xnb1 xkb0 xkb1
+            let mg = abs(@m.xdut.{$d}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.{$d}.msky130_fd_pr__nfet_01v8[vdsat])
+            if mg < mvr
+              let mvr = mg
+              set worst = "$d at vrz $vr, xm $vx, xp $side"
+            end
+          end
+          foreach d xpcb xpi0 xpi1 xpa0 xpa1 xpa2 xca1 xca2 xpb0 xpb1 xpb2 xcb1 xcb2
+            let mg = abs(@m.xdut.{$d}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.{$d}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+            if mg < mvr
+              let mvr = mg
+              set worst = "$d at vrz $vr, xm $vx, xp $side"
+            end
+          end
+        end
+        alter @vdif[dc] = 0
+      end
+    end
+    if mvr >= 0.05
+      if lo = 0
+        let lo = $vr
+      end
+      let hi = $vr
+    end
+    if abs($vr - 0.85) < 1e-3
+      let at85 = mvr
+      set worst85 = "$worst"
+    end
+  end
+  if $kk = 1
+    let vrz_lo_k1_v = lo
+    let vrz_hi_k1_v = hi
+    let headroom_k1_mv = at85*1e3
+    print vrz_lo_k1_v vrz_hi_k1_v headroom_k1_mv
+  else
+    let vrz_lo_k169_v = lo
+    let vrz_hi_k169_v = hi
+    let headroom_k169_mv = at85*1e3
+    print vrz_lo_k169_v vrz_hi_k169_v headroom_k169_mv
+  end
+  echo "least margin at vrz 0.85: $worst85"
+end
+quit
+.endc
+.end

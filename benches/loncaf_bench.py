@@ -1,0 +1,228 @@
+#!/usr/bin/env python3
+"""Runs one Loncaf bench at the corner that signoff gives, after its own trim search.
+
+Usage: loncaf_bench.py BENCH. Prints the bench's figures as `name = value`.
+"""
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from meas import distortion, noise, rawfile, response, settling  # noqa: E402
+
+TARGET_F0 = 1.0e6
+CODES = range(8)
+NOMINAL_CODE = 3
+# bench level that the sense mirror's 1 Mohm returns to, near the f node at rest
+QUIET_LEVEL = 0.85
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def log(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def environment():
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
+    return {name: os.environ[name] for name in names}
+
+
+def trim_params(code):
+    bits = " ".join(f"trim_b{bit}={(code >> bit) & 1}" for bit in range(3))
+    return f".param {bits} vquiet={QUIET_LEVEL}"
+
+
+def run_deck(env, name, body, params=""):
+    """Writes and runs one ngspice deck in the run folder; returns the folder."""
+    folder = Path(env["SIGNOFF_DIR"])
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset norefvalue\n")
+    title, _, rest = body.partition("\n")
+    deck = "\n".join([
+        title,
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        f".include {ROOT / 'ip' / 'loncaf.spice'}",
+        f".include {ROOT / 'benches' / 'fixture.spice'}",
+        params,
+        rest.replace("$ROOT", str(ROOT)),
+    ])
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    errors = [line for line in (result.stdout + result.stderr).splitlines()
+              if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line
+              or "could not find a valid modelname" in line]
+    if result.returncode != 0 or errors:
+        raise BenchError(f"ngspice failed on {name} (exit {result.returncode}): {errors[:3]}")
+    return folder
+
+
+def deck_text(name):
+    return (ROOT / "benches" / f"{name}.sp").read_text()
+
+
+# trim search
+
+def trim_search(env):
+    """Fits the output response at every code; returns (chosen code, {code: fit})."""
+    folder = run_deck(env, "trim", deck_text("trim"), trim_params(0))
+    fits = {}
+    for code in CODES:
+        freq, traces = rawfile.read(folder / f"trim_{code}.raw", ["i(v.xadc.vread)"])
+        fits[code] = response.fit_lowpass(freq, traces["i(v.xadc.vread)"])
+        log(f"code {code}: f0 {fits[code]['f0'] / 1e6:.4f} MHz, Q {fits[code]['q']:.4f}, "
+            f"gain {fits[code]['gain']:.4f}, pole {fits[code]['fp'] / 1e6:.2f} MHz, "
+            f"fit error {fits[code]['rms_error']:.2e}")
+    code = response.nearest_code({c: fit["f0"] for c, fit in fits.items()}, TARGET_F0)
+    return code, fits
+
+
+def bench_trim(env):
+    code, fits = trim_search(env)
+    return {
+        "f0_mhz": fits[code]["f0"] / 1e6,
+        "q": fits[code]["q"],
+        "code": code,
+        "f0_untrimmed_mhz": fits[NOMINAL_CODE]["f0"] / 1e6,
+        "max_step_pct": response.max_step_pct({c: fit["f0"] for c, fit in fits.items()}),
+        "dc_gain": fits[code]["gain"],
+    }
+
+
+# benches after the search
+
+def bench_noise(env):
+    code, _ = trim_search(env)
+    folder = run_deck(env, "noise", deck_text("noise"), trim_params(code))
+    freq, traces = rawfile.read(folder / "noise.raw", ["inoise_spectrum"])
+    return {"in_rms_na": noise.integrate_rms(freq, traces["inoise_spectrum"], 1e4, 1e6) * 1e9, "code": code}
+
+
+def bench_thd(env):
+    code, _ = trim_search(env)
+    folder = run_deck(env, "thd", deck_text("thd"), trim_params(code))
+    time, traces = rawfile.read(folder / "thd.raw", ["i(v.xadc.vread)"])
+    current = traces["i(v.xadc.vread)"]
+    return {"thd_pct": distortion.thd_pct(time, current, 100e3, 4), "code": code,
+            "out_peak_ua": distortion.amplitude(time, current, 100e3, 4) * 1e6}
+
+
+def bench_loop(env):
+    code, _ = trim_search(env)
+    folder = run_deck(env, "loop", deck_text("loop"), trim_params(code))
+    freq, traces = rawfile.read(folder / "loop.raw", ["i(vloopback)", "i(vinject)"])
+    import numpy as np
+
+    loop_gain = -traces["i(vloopback)"] / traces["i(vinject)"]
+    magnitude = np.abs(loop_gain)
+    below = np.nonzero(magnitude < 1)[0]
+    if below.size == 0 or below[0] == 0:
+        raise BenchError("loop gain never crosses unity inside the sweep")
+    i = below[0]
+    fraction = (np.log(magnitude[i - 1])) / (np.log(magnitude[i - 1]) - np.log(magnitude[i]))
+    phase = np.unwrap(np.angle(loop_gain))
+    crossing_phase = phase[i - 1] + fraction * (phase[i] - phase[i - 1])
+    crossing_freq = np.exp(np.log(freq[i - 1]) + fraction * (np.log(freq[i]) - np.log(freq[i - 1])))
+    return {"pm_deg": 180 + np.degrees(crossing_phase), "ugf_mhz": crossing_freq / 1e6,
+            "dc_loop_gain_db": 20 * np.log10(magnitude[0]), "code": code}
+
+
+def edge_times(time, traces, vdd):
+    """Fall of pd and the first rise of ready after it."""
+    pd_fall = settling.crossing_time(time, traces["v(pd)"], vdd / 2, rising=False)
+    ready_rise = settling.crossing_time(time, traces["v(ready)"], vdd / 2, rising=True, after=pd_fall)
+    return pd_fall, ready_rise
+
+
+def bench_wake(env):
+    import numpy as np
+
+    code, _ = trim_search(env)
+    folder = run_deck(env, "wake", deck_text("wake"), trim_params(code))
+    time, traces = rawfile.read(folder / "wake.raw", ["i(v.xadc.vread)", "v(pd)", "v(ready)"])
+    current = traces["i(v.xadc.vread)"]
+    pd_fall, ready_rise = edge_times(time, traces, float(env["SIGNOFF_VDD"]))
+    final = float(np.mean(current[time >= time[-1] - 0.5e-6]))
+    tolerance = 0.01 * abs(final)
+    settle = settling.settle_time(time, current, final, tolerance, pd_fall)
+    return {
+        "settle_us": max(settle, ready_rise - pd_fall) * 1e6,
+        "output_settle_us": settle * 1e6,
+        "ready_us": (ready_rise - pd_fall) * 1e6,
+        "err_after_ready_pct": settling.worst_excursion(time, current, final, ready_rise) / abs(final) * 100,
+        "out_final_ua": final * 1e6,
+        "code": code,
+    }
+
+
+def bench_top(env):
+    code, _ = trim_search(env)
+    folder = run_deck(env, "top", deck_text("top"), trim_params(code))
+    time, traces = rawfile.read(folder / "top.raw", ["i(v.xadc.vread)", "v(pd)", "v(ready)"])
+    pd_fall, ready_rise = edge_times(time, traces, float(env["SIGNOFF_VDD"]))
+    if ready_rise > TONE_START:
+        raise BenchError(f"ready rose at {ready_rise * 1e6:.2f} us, after the tone started")
+    amplitude = distortion.amplitude(time, traces["i(v.xadc.vread)"], 100e3, 2)
+    return {"gain": amplitude / TONE_PEAK, "ready_us": (ready_rise - pd_fall) * 1e6, "code": code}
+
+
+def bench_supply(env):
+    import numpy as np
+
+    code, _ = trim_search(env)
+    folder = run_deck(env, "supply", deck_text("supply"), trim_params(code))
+    time, traces = rawfile.read(folder / "supply.raw", ["i(vdd)", "i(vccd)", "v(pd)", "v(ready)"])
+    pd_fall, ready_rise = edge_times(time, traces, float(env["SIGNOFF_VDD"]))
+    asleep = (time > pd_fall - 1.5e-6) & (time < pd_fall - 0.1e-6)
+    awake = time > ready_rise + 0.5e-6
+    if np.count_nonzero(asleep) < 10 or np.count_nonzero(awake) < 10:
+        raise BenchError("supply windows too short")
+
+    def average(trace, window):
+        return float(-np.trapezoid(trace[window], time[window]) / (time[window][-1] - time[window][0]))
+
+    analog_pd = average(traces["i(vdd)"], asleep)
+    logic_pd = average(traces["i(vccd)"], asleep)
+    return {
+        "idd_pd_ua": (analog_pd + logic_pd) * 1e6,
+        "idd_pd_vdd_ua": analog_pd * 1e6,
+        "idd_pd_vccd_ua": logic_pd * 1e6,
+        "idd_active_ua": average(traces["i(vdd)"], awake) * 1e6,
+        "idd_active_vccd_ua": average(traces["i(vccd)"], awake) * 1e6,
+        "code": code,
+    }
+
+
+TONE_START = 6e-6
+TONE_PEAK = 5e-6
+
+BENCHES = {"trim": bench_trim, "noise": bench_noise, "thd": bench_thd, "loop": bench_loop,
+           "wake": bench_wake, "top": bench_top, "supply": bench_supply}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: loncaf_bench.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[1]](environment())
+    except (BenchError, rawfile.RawError, ValueError) as error:
+        log(f"{argv[1]}: {error}")
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,55 @@
+Loncaf filter loop gain, broken at the x- leg
+* supply and reference
+Vdd vdd 0 {vdd}
+Iref 0 iref dc 10u
+Rref iref 0 10meg
+Cref iref 0 1p
+
+* static control pins through driver resistance
+Vtrim0 t0 0 {vdd*trim_b0}
+Rtrim0 t0 trim0 1k
+Vtrim1 t1 0 {vdd*trim_b1}
+Rtrim1 t1 trim1 1k
+Vtrim2 t2 0 {vdd*trim_b2}
+Rtrim2 t2 trim2 1k
+Vbias be 0 {vdd}
+Rbias be bias_en 1k
+Vrep re 0 0
+Rrep re rep_en 1k
+Vclamp cl 0 0
+Rclamp cl clamp 1k
+
+* sense mirror at mid-scale
+Iin 0 in dc 10u
+Xsrc in quiet sense_mirror
+Vquiet quiet 0 {vquiet}
+
+* macro and ADC input
+* the macro's blocks as in ip/loncaf.spice, with the x- leg broken
+Xbias iref trim0 trim1 trim2 bias_en ibp_cf ibn_cf isn_ota isp_ota ibp_rep ibn_rep in vrf vrz vdd 0 loncaf_bias
+Xcf in z vrf ibp_cf ibn_cf vdd 0 loncaf_cf
+Xota z vrz xm out isn_ota isp_ota vdd 0 loncaf_ota
+Xcaps in z 0 loncaf_caps
+Xwake in z vrf vrz ibp_rep ibn_rep rep_en clamp vdd 0 loncaf_wake
+Cw_in in 0 60f
+Cw_z z 0 60f
+Cw_out out 0 40f
+Cw_vrf vrf 0 30f
+Cw_vrz vrz 0 30f
+
+* loop break: closed at DC through Lbreak, the x- current returned to AC ground
+* through Cbreak and read by Vloopback; the test current enters f through Vinject
+Lbreak xm in 1e9
+Cbreak xm cb 1
+Vloopback cb 0 0
+Iinject 0 inj dc 0 ac 1
+Vinject inj in 0
+Xadc out mid 0 adc_model
+Vmid mid 0 {vdd/2}
+
+.control
+set num_threads=1
+ac dec 40 1k 100meg
+write loop.raw i(vloopback) i(vinject)
+.endc
+.end
