@@ -203,22 +203,127 @@ def bench_supply(env):
     }
 
 
+def mosfets(netlist_path):
+    """Full ngspice names of every kit MOSFET inside the macro, with its block and instance."""
+    import re
+
+    blocks = {}
+    current = None
+    for line in Path(netlist_path).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            current = words[1].lower()
+            blocks[current] = []
+        elif words[0].lower().startswith(".ends"):
+            current = None
+        elif current and words[0].lower().startswith("x"):
+            model = next((w for w in words[1:] if re.match(r"sky130_fd_pr__[np]fet_", w)), None)
+            if model:
+                blocks[current].append((words[0].lower(), model.lower()))
+    instances = {"loncaf_bias": "xbias", "loncaf_cf": "xcf", "loncaf_ota": "xota", "loncaf_wake": "xwake"}
+    devices = []
+    for block, instance in instances.items():
+        if block not in blocks:
+            raise BenchError(f"block {block} is not in the netlist")
+        for name, model in blocks[block]:
+            devices.append((block, name, f"m.xdut.{instance}.{name}.m{model}"))
+    return devices
+
+
+# Devices that work as switches or off devices in the active state: they are
+# judged by current (off) or by name (switches closed on purpose).
+SWITCH_PREFIXES = ("xsw", "xpd", "xit", "xie", "xhead", "xnbsw", "xpbsw", "xfc", "xzc")
+
+
+def bench_headroom(env):
+    code, _ = trim_search(env)
+    devices = mosfets(env["SIGNOFF_NETLIST"])
+    probes = []
+    cases = [(c, i) for c in sorted({code, 7}) for i in (0, 20)]
+    for index, (case_code, current) in enumerate(cases):
+        for bit in range(3):
+            probes.append(f"alterparam trim_b{bit}={(case_code >> bit) & 1}")
+        probes.append(f"alterparam iin={current}u")
+        probes.append("reset")
+        probes.append("op")
+        probes.append(f"echo case {index}")
+        probes.append("print v(in) v(xdut.z) v(out)")
+        for _, _, name in devices:
+            probes.append(f"print @{name}[vds] @{name}[vdsat] @{name}[id]")
+    text = deck_text("headroom").replace("* @probes", "\n".join(probes))
+    folder = run_deck(env, "headroom", text, trim_params(code))
+    log_text = (folder / "headroom.log").read_text()
+    return headroom_figures(log_text, devices, cases)
+
+
+def headroom_figures(log_text, devices, cases):
+    import re
+
+    values = {}
+    case = None
+    for line in log_text.splitlines():
+        if line.startswith("case "):
+            case = int(line.split()[1])
+            continue
+        match = re.match(r"\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if match and case is not None:
+            values[(case, match.group(1).lower())] = float(match.group(2))
+
+    least = None
+    ranges = {"in": [], "xdut.z": [], "out": []}
+    for index, (case_code, current) in enumerate(cases):
+        for node in ranges:
+            key = (index, f"v({node})")
+            if key not in values:
+                raise BenchError(f"no operating point for {node} in case {index}")
+            ranges[node].append(values[key])
+        for block, instance, name in devices:
+            try:
+                vds = values[(index, f"@{name}[vds]")]
+                vdsat = values[(index, f"@{name}[vdsat]")]
+                drain = values[(index, f"@{name}[id]")]
+            except KeyError:
+                raise BenchError(f"no operating point for {name} in case {index}") from None
+            if abs(drain) < 50e-9 or instance.startswith(SWITCH_PREFIXES):
+                continue
+            margin = abs(vds) - abs(vdsat)
+            if least is None or margin < least[0]:
+                least = (margin, f"{block}/{instance}", case_code, current)
+            if margin < 0.05:
+                log(f"margin {margin * 1e3:.1f} mV: {block}/{instance} at code {case_code}, {current} uA in")
+    log(f"least margin {least[0] * 1e3:.1f} mV: {least[1]} at code {least[2]}, {least[3]} uA in")
+    return {
+        "margin_mv": least[0] * 1e3,
+        "f_min_v": min(ranges["in"]), "f_max_v": max(ranges["in"]),
+        "z_min_v": min(ranges["xdut.z"]), "z_max_v": max(ranges["xdut.z"]),
+        "out_min_v": min(ranges["out"]), "out_max_v": max(ranges["out"]),
+    }
+
+
 TONE_START = 6e-6
 TONE_PEAK = 5e-6
 
 BENCHES = {"trim": bench_trim, "noise": bench_noise, "thd": bench_thd, "loop": bench_loop,
-           "wake": bench_wake, "top": bench_top, "supply": bench_supply}
+           "wake": bench_wake, "top": bench_top, "supply": bench_supply, "headroom": bench_headroom}
 
 
 def main(argv):
     if len(argv) != 2 or argv[1] not in BENCHES:
         print(f"usage: loncaf_bench.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
         return 2
+    import resource
+    import time
+
+    start = time.monotonic()
     try:
         figures = BENCHES[argv[1]](environment())
     except (BenchError, rawfile.RawError, ValueError) as error:
         log(f"{argv[1]}: {error}")
         return 1
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log(f"bench time: {time.monotonic() - start:.1f} s wall, {children.ru_utime + children.ru_stime:.1f} s cpu")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -26,31 +26,31 @@ xdut z vrz xm xp isn isp vdd 0 loncaf_ota
 
 .control
 set num_threads=1
-let vmid = v(vdd)
 op
-let vmid = v(vdd)/2
-let vplo = vmid - 0.2
-let vphi = vmid + 0.2
+let vplo = v(vdd)/2 - 0.2
+let vphi = v(vdd)/2 + 0.2
+set xplo = "$&vplo"
+set xphi = "$&vphi"
 
 foreach kk 1 1.69
   let ibias = 6.5e-6*$kk
   alter @iisn[dc] = $&ibias
   alter @iisp[dc] = $&ibias
-  let lo = 0
-  let hi = 0
-  let at85 = 10
-  foreach vr 0.700 0.725 0.750 0.775 0.800 0.825 0.850 0.875 0.900 0.925 0.950 0.975 1.000 1.025 1.050 1.075 1.100 1.125 1.150 1.175 1.200 1.225 1.250 1.275 1.300
+  set lo = 0
+  set hi = 0
+  set at85 = 10
+  foreach vr 0.70 0.75 0.80 0.85 0.90 0.95 1.00 1.05 1.10 1.15 1.20 1.25 1.30
     alter @vcm[dc] = $vr
-    let mvr = 10
+    set mvr = 10
     foreach vx 0.75 0.95
       alter @vxm[dc] = $vx
-      foreach side lo hi
-        if $side eq lo
-          alter @vxp[dc] = $&vplo
+      foreach side 1 2
+        if $side = 1
+          alter @vxp[dc] = $xplo
         else
-          alter @vxp[dc] = $&vphi
+          alter @vxp[dc] = $xphi
         end
-        dc vdif -0.25 0.25 1m
+        dc vdif -0.25 0.25 2m
         let ixm = i(vamx)
         meas dc vneg when ixm=-10e-6
         meas dc vzero when ixm=0
@@ -60,49 +60,50 @@ foreach kk 1 1.69
           op
           foreach d xma xmb
             let mg = abs(@m.xdut.{$d}.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.{$d}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-            if mg < mvr
-              let mvr = mg
-              set worst = "$d at vrz $vr, xm $vx, xp $side"
+            if mg < $mvr
+              set mvr = "$&mg"
+              set worst = "$d at vrz $vr, xm $vx, xp end $side"
             end
           end
           foreach d xmi0 xmt1 xmt2 xmt3 xmt4 xmi1 xncb xna0 xna1 xka0 xka1 xnb0 xnb1 xkb0 xkb1
             let mg = abs(@m.xdut.{$d}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.{$d}.msky130_fd_pr__nfet_01v8[vdsat])
-            if mg < mvr
-              let mvr = mg
-              set worst = "$d at vrz $vr, xm $vx, xp $side"
+            if mg < $mvr
+              set mvr = "$&mg"
+              set worst = "$d at vrz $vr, xm $vx, xp end $side"
             end
           end
           foreach d xpcb xpi0 xpi1 xpa0 xpa1 xpa2 xca1 xca2 xpb0 xpb1 xpb2 xcb1 xcb2
             let mg = abs(@m.xdut.{$d}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.{$d}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-            if mg < mvr
-              let mvr = mg
-              set worst = "$d at vrz $vr, xm $vx, xp $side"
+            if mg < $mvr
+              set mvr = "$&mg"
+              set worst = "$d at vrz $vr, xm $vx, xp end $side"
             end
           end
         end
         alter @vdif[dc] = 0
       end
     end
-    if mvr >= 0.05
-      if lo = 0
-        let lo = $vr
+    echo "vrz $vr: least margin $mvr V, $worst"
+    if $mvr >= 0.05
+      if $lo = 0
+        set lo = $vr
       end
-      let hi = $vr
+      set hi = $vr
     end
-    if abs($vr - 0.85) < 1e-3
-      let at85 = mvr
+    if $vr = 0.85
+      set at85 = $mvr
       set worst85 = "$worst"
     end
   end
   if $kk = 1
-    let vrz_lo_k1_v = lo
-    let vrz_hi_k1_v = hi
-    let headroom_k1_mv = at85*1e3
+    let vrz_lo_k1_v = $lo
+    let vrz_hi_k1_v = $hi
+    let headroom_k1_mv = $at85*1e3
     print vrz_lo_k1_v vrz_hi_k1_v headroom_k1_mv
   else
-    let vrz_lo_k169_v = lo
-    let vrz_hi_k169_v = hi
-    let headroom_k169_mv = at85*1e3
+    let vrz_lo_k169_v = $lo
+    let vrz_hi_k169_v = $hi
+    let headroom_k169_mv = $at85*1e3
     print vrz_lo_k169_v vrz_hi_k169_v headroom_k169_mv
   end
   echo "least margin at vrz 0.85: $worst85"
