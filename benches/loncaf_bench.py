@@ -232,9 +232,10 @@ def mosfets(netlist_path):
     return devices
 
 
-# Devices that work as switches or off devices in the active state: they are
-# judged by current (off) or by name (switches closed on purpose).
-SWITCH_PREFIXES = ("xsw", "xpd", "xit", "xie", "xhead", "xnbsw", "xpbsw", "xfc", "xzc")
+# Devices that are not meant to saturate in the active state: off devices are
+# left out by their current, closed switches and the OTA's two triode devices
+# under its cascode-gate replicas (xpct, xnct) by name.
+SWITCH_PREFIXES = ("xsw", "xpd", "xit", "xie", "xhead", "xnbsw", "xpbsw", "xfc", "xzc", "xpct", "xnct")
 
 
 def bench_headroom(env):

@@ -26,7 +26,7 @@ Vquiet quiet 0 {vquiet}
 
 * macro and ADC input
 * the macro's blocks as in ip/loncaf.spice, with the x- leg broken
-Xbias iref trim0 trim1 trim2 bias_en ibp_cf ibn_cf isn_ota isp_ota ibp_rep ibn_rep in vrf vrz vdd 0 loncaf_bias
+Xbias iref trim0 trim1 trim2 bias_en rep_en ibp_cf ibn_cf isn_ota isp_ota ibp_rep ibn_rep in vrf vrz vdd 0 loncaf_bias
 Xcf in z vrf ibp_cf ibn_cf vdd 0 loncaf_cf
 Xota z vrz xm out isn_ota isp_ota vdd 0 loncaf_ota
 Xcaps in z 0 loncaf_caps

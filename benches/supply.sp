@@ -37,13 +37,14 @@ Xdut vdd 0 in out iref trim0 trim1 trim2 bias_en rep_en clamp loncaf
 Xadc out mid 0 adc_model
 Vmid mid 0 {vdd/2}
 
-* mid-scale input held, pd falls at 4 us
+* mid-scale input held, pd falls at 2.5 us
 Iin 0 in dc 10u
-Vpd pds 0 pwl(0 {vdd} 4u {vdd} 4.0002u 0)
+Vpd pds 0 pwl(0 {vdd} 2.5u {vdd} 2.5002u 0)
 
 .control
 set num_threads=1
-tran 5n 12u 0 5n
+* the cells need a 0.5 ns step at most; with 2 ns the counter skips codes at ss_cold
+tran 0.5n 8u 0 0.5n
 write supply.raw i(vdd) i(vccd) v(pd) v(ready)
 .endc
 .end

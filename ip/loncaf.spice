@@ -3,7 +3,7 @@
 .subckt loncaf vdd vss in out iref trim0 trim1 trim2 bias_en rep_en clamp
 
 * bias bank, pedestal sink on the f node
-Xbias iref trim0 trim1 trim2 bias_en ibp_cf ibn_cf isn_ota isp_ota ibp_rep ibn_rep in vrf vrz vdd vss loncaf_bias
+Xbias iref trim0 trim1 trim2 bias_en rep_en ibp_cf ibn_cf isn_ota isp_ota ibp_rep ibn_rep in vrf vrz vdd vss loncaf_bias
 
 * filter core
 Xcf in z vrf ibp_cf ibn_cf vdd vss loncaf_cf

@@ -28,14 +28,19 @@ rtrim2 trim2_src trim2 1k
 ven en_src 0 pwl(0 {vdd*enable} 1u {vdd*enable} 1.001u {vdd})
 ren en_src bias_en 1k
 
-xdut iref trim0 trim1 trim2 bias_en ibp_cf ibn_cf isn_ota isp_ota ibp_rep ibn_rep ped vrf vrz vdd_bias 0 loncaf_bias
+* rep_en is high from 1 us to 3 us in the transient and low elsewhere
+vrep rep_src 0 pwl(0 0 1u 0 1.001u {vdd} 3u {vdd} 3.001u 0)
+rrep rep_src rep_en 1k
+
+xdut iref trim0 trim1 trim2 bias_en rep_en ibp_cf ibn_cf isn_ota isp_ota ibp_rep ibn_rep ped vrf vrz vdd_bias 0 loncaf_bias
 
 * consumer diodes
 * shift moves every pin by 0.3 V for the output resistance check
 vshiftn nsource 0 {shift}
 vshiftp vdd_load psource {shift}
 vabcf ibp_cf abcf 0
-xlbcf abcf abcf nsource nsource sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ibp_cf into a copy of the follower's XMBN, so the edge replica below sees its gate
+xlbcf abcf abcf nsource nsource sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 vasota isn_ota asota 0
 xlsota asota asota nsource nsource sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 vabrep ibp_rep abrep 0
@@ -56,6 +61,11 @@ rped pednoise 0 1g
 * references drive gates only
 cvrf vrf 0 50f
 cvrz vrz 0 50f
+
+* lower edge of the follower's vrf window
+* copies of its sink XMSN (from the ibp_cf diode) and its source follower M2
+xedgesink edge abcf nsource nsource sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xedgem2 vdd_load vrf edge edge sky130_fd_pr__nfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 .options sparse
 .control
@@ -81,41 +91,11 @@ let iline = i(vaped)*ua
 echo "i_ped_ua = $&iline"
 echo "vrf = $&v(vrf)"
 echo "vrz = $&v(vrz)"
+echo "vrf_raw = $&v(xdut.vrf_raw)"
 let idd_bias = i(vblock)*ua
 let idd_total = idd_bias + i(vancf)*ua + i(vaspota)*ua
 echo "idd_active_ua = $&idd_bias"
 echo "i_budget_ua = $&idd_total"
-
-* saturation margin of the active devices
-let margin = 10
-foreach dev xrefc xref xpedc xped xs0a xs0ac xs0b xs0bc xs2a xs2ac xn2 xn2c xnm xnmc xobncf xobncfc xospota xospotac xobnrep xobnrepc
-  let vds = @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vds]
-  let vdsat = @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
-  let mdev = vds - vdsat
-  if mdev < margin
-    let margin = mdev
-    set worst = $dev
-  end
-end
-foreach dev xp1 xp1c xs1a xs1ac xs1b xs1bc xpm xpmc xobcf xobcfc xosota xosotac xobrep xobrepc xonfeed xonfeedc xoref xorefc
-  let vds = abs(@m.xdut.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds])
-  let vdsat = abs(@m.xdut.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  let mdev = vds - vdsat
-  if mdev < margin
-    let margin = mdev
-    set worst = $dev
-  end
-end
-let vds = @m.xdut.xdref.msky130_fd_pr__nfet_01v8_lvt[vds]
-let vdsat = @m.xdut.xdref.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let mdev = vds - vdsat
-if mdev < margin
-  let margin = mdev
-  set worst = xdref
-end
-let margin_mv = margin*1000
-echo "margin_mv = $&margin_mv"
-echo "least margin in $worst"
 
 * output resistance, every pin moved by 0.3 V
 set base_bcf = "$&i(vabcf)"
@@ -160,21 +140,73 @@ echo "vrz_noise_100k_nv = $&vrz_100k"
 echo "vrz_noise_1m_nv = $&vrz_1m"
 
 * trim codes, kept in the const plot across resets
+* XTVRF sits at the triode edge by design and is left out of the margin, and so are
+* switched fingers that are off (under 10 nA)
 setplot const
 let icode = vector(8)
-let vrfcode = vector(8)
-let vrzcode = vector(8)
 let index = 0
 foreach c 0 1 2 3 4 5 6 7
   alterparam code=$c
   reset
   op
   let const.icode[const.index] = i(vabcf)*1e6
-  let const.vrfcode[const.index] = v(vrf)
-  let const.vrzcode[const.index] = v(vrz)
   let const.index = const.index + 1
   let iline = i(vabcf)*1e6
   echo "i_code$c = $&iline"
+  if $c = 0 or $c = 3 or $c = 7
+    echo "vrf_code$c = $&v(vrf)"
+    echo "vrz_code$c = $&v(vrz)"
+    let above = v(edge) - @m.xedgesink.msky130_fd_pr__nfet_01v8_lvt[vdsat] - 0.05
+    let lower = v(vrf) - above
+    echo "vrf_lower_edge_code$c = $&lower"
+    let above = above*1000
+    echo "vrf_above_edge_mv_code$c = $&above"
+    let margin = 10
+    set worst = none
+    foreach dev xrefc xref xpedc xped xs0a xs0ac xs0b xs0bc xs2a xs2ac xs2b xs2bc xn2 xn2c xnm xnmc xobncf xobncfc xospota xospotac xobnrep xobnrepc
+      let vds = @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vds]
+      let vdsat = @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
+      let idev = abs(@m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[id])
+      let mdev = vds - vdsat
+      if mdev < margin and idev > 10n
+        let margin = mdev
+        set worst = $dev
+      end
+    end
+    foreach dev xp1 xp1c xs1a xs1ac xs1b xs1bc
+      let vds = abs(@m.xdut.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds])
+      let vdsat = abs(@m.xdut.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+      let idev = abs(@m.xdut.{$dev}.msky130_fd_pr__pfet_01v8_lvt[id])
+      let mdev = vds - vdsat
+      if mdev < margin and idev > 10n
+        let margin = mdev
+        set worst = $dev
+      end
+    end
+    foreach dev xpm xpmc xobcf xobcfc xosota xosotac xobrep xobrepc xonfeed xonfeedc xovrf xovrfc xovrz xovrzc
+      let vds = abs(@m.xdut.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds])
+      let vdsat = abs(@m.xdut.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+      let idev = abs(@m.xdut.{$dev}.msky130_fd_pr__pfet_01v8_lvt[id])
+      let mdev = vds - vdsat
+      if mdev < margin and idev > 10n
+        let margin = mdev
+        set worst = $dev
+      end
+    end
+    foreach dev xdvrf xdvrz1 xdvrz2
+      let vds = @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds]
+      let vdsat = @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+      let idev = abs(@m.xdut.{$dev}.msky130_fd_pr__nfet_01v8_lvt[id])
+      let mdev = vds - vdsat
+      if mdev < margin and idev > 10n
+        let margin = mdev
+        set worst = $dev
+      end
+    end
+    let margin_mv = margin*1000
+    echo "margin_mv_code$c = $&margin_mv"
+    echo "least margin at code $c in $worst"
+  end
 end
 setplot const
 let max_step = 0
@@ -192,14 +224,6 @@ while index < 7
 end
 echo "max_step_pct = $&max_step"
 echo "min_step_pct = $&min_step"
-let v0 = vrfcode[0]
-let v7 = vrfcode[7]
-echo "vrf_code0 = $&v0"
-echo "vrf_code7 = $&v7"
-let v0 = vrzcode[0]
-let v7 = vrzcode[7]
-echo "vrz_code0 = $&v0"
-echo "vrz_code7 = $&v7"
 alterparam code=3
 
 * power-down, then enable at 1 us
@@ -207,7 +231,7 @@ alterparam code=3
 * the line settles when its pin is within 0.5 mV of final, about 1% of current at gm/Id 20
 alterparam enable=0
 reset
-tran 2n 4u 0 5n
+tran 2n 4.5u 0 5n
 meas tran idd_pd avg i(vblock) from=0.5u to=0.95u
 meas tran idd_on avg i(vblock) from=3.5u to=3.9u
 let idd_pd_ua = idd_pd*1e6
@@ -229,6 +253,30 @@ let settle = (t_vrz - 1u)*1e6
 echo "settle_vrz_us = $&settle"
 let settle = (t_ibcf - 1u)*1e6
 echo "settle_ibp_cf_us = $&settle"
+
+* bypass opens at 3 us with the filters in circuit
+meas tran vrf_shut avg v(vrf) from=2.8u to=2.99u
+meas tran vrz_shut avg v(vrz) from=2.8u to=2.99u
+meas tran vrf_open avg v(vrf) from=4.2u to=4.5u
+meas tran vrz_open avg v(vrz) from=4.2u to=4.5u
+meas tran vrf_pk max v(vrf) from=3u to=4.5u
+meas tran vrf_vl min v(vrf) from=3u to=4.5u
+meas tran vrz_pk max v(vrz) from=3u to=4.5u
+meas tran vrz_vl min v(vrz) from=3u to=4.5u
+let step = (vrf_open - vrf_shut)*1000
+echo "release_step_vrf_mv = $&step"
+let step = (vrz_open - vrz_shut)*1000
+echo "release_step_vrz_mv = $&step"
+let step = max(abs(vrf_pk - vrf_shut), abs(vrf_vl - vrf_shut))*1000
+echo "release_peak_vrf_mv = $&step"
+let step = max(abs(vrz_pk - vrz_shut), abs(vrz_vl - vrz_shut))*1000
+echo "release_peak_vrz_mv = $&step"
+meas tran vrf_pd max v(vrf) from=0.5u to=0.95u
+meas tran vrz_pd max v(vrz) from=0.5u to=0.95u
+let vpd = vrf_pd*1000
+echo "vrf_pd_mv = $&vpd"
+let vpd = vrz_pd*1000
+echo "vrz_pd_mv = $&vpd"
 .endc
 
 .end

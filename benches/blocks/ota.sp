@@ -39,6 +39,8 @@ set num_threads=1
 
 * operating point
 op
+let vsupply = v(vdd)
+set xvdd = "$&vsupply"
 let idd_ua = -i(vdd)*1e6
 let ixm_idle_ua = i(vamx)*1e6
 let ixp_idle_ua = i(vamp)*1e6
@@ -159,6 +161,15 @@ noise v(nxp) vdif dec 20 10k 1meg
 setplot
 let noise_xp_na = onoise_total*1e9
 print noise_xp_na
+
+* power-down, bias pins pulled to the rails
+alter @iisn[dc] = 0
+alter @iisp[dc] = 0
+alter @visnq[dc] = 0
+alter @vispq[dc] = $xvdd
+op
+let idd_pd_na = -i(vdd)*1e9
+print idd_pd_na
 quit
 .endc
 .end

@@ -30,13 +30,18 @@ rrep rep_src rep_en 1k
 vclamp clamp_src 0 pwl(0 {vdd} 2.6u {vdd} 2.601u 0)
 rclamp clamp_src clamp 1k
 
-xbias iref trim0 trim1 trim2 bias_en ibp_cf ibn_cf isn_ota isp_ota ibp_rep ibn_rep ped vrf vrz vdd_core 0 loncaf_bias
+xbias iref trim0 trim1 trim2 bias_en rep_en ibp_cf ibn_cf isn_ota isp_ota ibp_rep ibn_rep ped vrf vrz vdd_core 0 loncaf_bias
 xwake f z vrf vrz ibp_rep ibn_rep rep_en clamp vdd_core 0 loncaf_wake
 
-* consumer diodes
-xlbcf ibp_cf ibp_cf 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* a follower of its own on the load supply shows where the loop holds f
+* its z is held at vrz through 10 kohm, as the OTA holds it in the filter
+xcf f_loop z_loop vrf ibp_cf ibn_cf vdd_load 0 loncaf_cf
+xc1loop f_loop 0 sky130_fd_pr__cap_mim_m3_1 w=63 l=63
+ezhold z_hold 0 vrz 0 1
+rzhold z_hold z_loop 10k
+
+* other consumer diodes
 xlsota isn_ota isn_ota 0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-xlncf ibn_cf ibn_cf vdd_load vdd_load sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xlspota isp_ota isp_ota vdd_load vdd_load sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 vpedsource pedsource 0 0.85
 vaped pedsource ped 0
@@ -64,6 +69,14 @@ echo "ron_kohm = $&ron_z"
 echo "ron_f_kohm = $&ron_f"
 echo "vz_op = $&v(z)"
 echo "vf_op = $&v(f)"
+let offset = (v(xwake.f_out) - v(f_loop))*1000
+echo "replica_to_loop_f_mv = $&offset"
+let offset = (v(f_loop) - v(vrf))*1000
+echo "loop_f_minus_vrf_mv = $&offset"
+let offset = (v(xwake.f_out) - v(vrf))*1000
+echo "replica_f_minus_vrf_mv = $&offset"
+let offset = (v(xwake.z_out) - v(vrz))*1000
+echo "replica_z_minus_vrz_mv = $&offset"
 let idd_wake = i(vblock)*1e6
 echo "idd_precharge_ua = $&idd_wake"
 
@@ -83,6 +96,9 @@ let f_err = (f_final - vrf_final)*1000
 let z_err = (z_final - vrz_final)*1000
 echo "f_minus_vrf_mv = $&f_err"
 echo "z_minus_vrz_mv = $&z_err"
+meas tran floop_final find v(f_loop) at=2.55u
+let f_loop_err = (f_final - floop_final)*1000
+echo "f_minus_loop_mv = $&f_loop_err"
 let f_lo = f_final*0.99
 let f_hi = f_final*1.01
 let z_lo = z_final*0.99
