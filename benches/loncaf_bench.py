@@ -232,10 +232,15 @@ def mosfets(netlist_path):
     return devices
 
 
-# Devices that are not meant to saturate in the active state: off devices are
-# left out by their current, closed switches and the OTA's two triode devices
-# under its cascode-gate replicas (xpct, xnct) by name.
-SWITCH_PREFIXES = ("xsw", "xpd", "xit", "xie", "xhead", "xnbsw", "xpbsw", "xfc", "xzc", "xpct", "xnct")
+# Devices that are not meant to saturate in the active state. Off devices, and
+# the replica's bias lines that idle while the replica is off, are left out by
+# their current: no device of the macro is meant to carry less than 1.3 uA when
+# active. Closed switches (names starting as listed, or ending in "off" for
+# the power-down and replica pulls), the OTA's two triode devices under its cascode-gate
+# replicas (xpct, xnct) and the vrf generator's triode-edge device (xtvrf) are
+# left out by name.
+SWITCH_PREFIXES = ("xsw", "xpd", "xit", "xie", "xhead", "xnbsw", "xpbsw", "xfc", "xzc", "xpct", "xnct", "xtvrf")
+IDLE_CURRENT = 0.5e-6
 
 
 def bench_headroom(env):
@@ -287,7 +292,7 @@ def headroom_figures(log_text, devices, cases):
                 drain = values[(index, f"@{name}[id]")]
             except KeyError:
                 raise BenchError(f"no operating point for {name} in case {index}") from None
-            if abs(drain) < 50e-9 or instance.startswith(SWITCH_PREFIXES):
+            if abs(drain) < IDLE_CURRENT or instance.startswith(SWITCH_PREFIXES) or instance.endswith("off"):
                 continue
             margin = abs(vds) - abs(vdsat)
             if least is None or margin < least[0]:
