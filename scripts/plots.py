@@ -1,0 +1,69 @@
+#!/usr/bin/env python3
+"""Draws the README's plots from the raw files of a signoff run (build/signoff/loncaf)."""
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from meas import rawfile, response  # noqa: E402
+
+RUN = ROOT / "build" / "signoff" / "loncaf" / "spec"
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+OUT = ROOT / "doc" / "img"
+
+
+def chosen_code(corner):
+    for line in (RUN / "trim" / corner / "command.log").read_text().splitlines():
+        if line.startswith("code = "):
+            return int(float(line.split("=")[1]))
+    raise SystemExit(f"no code in the trim log of {corner}")
+
+
+def response_plot():
+    fig, axis = plt.subplots(figsize=(6, 3.6))
+    for corner in CORNERS:
+        code = chosen_code(corner)
+        freq, traces = rawfile.read(RUN / "trim" / corner / f"trim_{code}.raw", ["i(v.xadc.vread)"])
+        gain = np.abs(traces["i(v.xadc.vread)"])
+        fit = response.fit_lowpass(freq, traces["i(v.xadc.vread)"])
+        axis.semilogx(freq, 20 * np.log10(gain), label=f"{corner}, code {code}, f0 {fit['f0'] / 1e6:.3f} MHz")
+    axis.set_xlim(1e4, 1e8)
+    axis.set_ylim(-60, 5)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("out / in (dB)")
+    axis.set_title("Trimmed current response, schematic, signoff run")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(OUT / "response.png", dpi=90)
+
+
+def wake_plot():
+    fig, axes = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
+    for corner in CORNERS:
+        time, traces = rawfile.read(RUN / "wake" / corner / "wake.raw", ["i(v.xadc.vread)", "v(ready)"])
+        axes[0].plot(time * 1e6, traces["i(v.xadc.vread)"] * 1e6, label=corner, linewidth=1)
+        axes[1].plot(time * 1e6, traces["v(ready)"], linewidth=1)
+    axes[0].set_ylim(-4, 10)
+    axes[0].set_ylabel("out (uA)")
+    axes[0].set_title("Wake-up with 15 uA in (pd falls at 1.5 us), schematic, signoff run")
+    axes[0].legend(fontsize=7, ncol=5)
+    axes[1].set_ylabel("ready (V)")
+    axes[1].set_xlabel("time (us)")
+    for axis in axes:
+        axis.grid(True, alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(OUT / "wake.png", dpi=90)
+
+
+if __name__ == "__main__":
+    OUT.mkdir(parents=True, exist_ok=True)
+    response_plot()
+    wake_plot()
