@@ -97,7 +97,7 @@ XOBCF out_bcf pmaster_gate vdd_mirror vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=4 nf
 XOBCFC ibp_cf pmaster_cas out_bcf vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.5 nf=7 ad=8.12 as=8.12 pd=60.06 ps=60.06
 XOSOTA out_sota pmaster_gate vdd_mirror vdd sky130_fd_pr__pfet_01v8_lvt w=13 l=4 nf=13 ad=3.77 as=3.77 pd=33.54 ps=33.54
 XOSOTAC isn_ota pmaster_cas out_sota vdd sky130_fd_pr__pfet_01v8_lvt w=52 l=0.5 nf=13 ad=15.08 as=15.08 pd=111.54 ps=111.54
-XOBREP out_brep pmaster_gate vdd_mirror vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=4 nf=7 ad=2.03 as=2.03 pd=18.06 ps=18.06
+XOBREP out_brep rep_pgate vdd_mirror vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=4 nf=7 ad=2.03 as=2.03 pd=18.06 ps=18.06
 XOBREPC ibp_rep pmaster_cas out_brep vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.5 nf=7 ad=8.12 as=8.12 pd=60.06 ps=60.06
 XONFEED out_nfeed pmaster_gate vdd_mirror vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
 XONFEEDC nmaster_cas pmaster_cas out_nfeed vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
@@ -119,8 +119,20 @@ XOBNCF out_bncf nmaster_gate vss vss sky130_fd_pr__nfet_01v8 w=14 l=2 nf=7 ad=4.
 XOBNCFC ibn_cf nmaster_cas out_bncf vss sky130_fd_pr__nfet_01v8 w=14 l=1 nf=7 ad=4.06 as=4.06 pd=32.06 ps=32.06
 XOSPOTA out_spota nmaster_gate vss vss sky130_fd_pr__nfet_01v8 w=26 l=2 nf=13 ad=7.54 as=7.54 pd=59.54 ps=59.54
 XOSPOTAC isp_ota nmaster_cas out_spota vss sky130_fd_pr__nfet_01v8 w=26 l=1 nf=13 ad=7.54 as=7.54 pd=59.54 ps=59.54
-XOBNREP out_bnrep nmaster_gate vss vss sky130_fd_pr__nfet_01v8 w=14 l=2 nf=7 ad=4.06 as=4.06 pd=32.06 ps=32.06
+XOBNREP out_bnrep rep_ngate vss vss sky130_fd_pr__nfet_01v8 w=14 l=2 nf=7 ad=4.06 as=4.06 pd=32.06 ps=32.06
 XOBNREPC ibn_rep nmaster_cas out_bnrep vss sky130_fd_pr__nfet_01v8 w=14 l=1 nf=7 ad=4.06 as=4.06 pd=32.06 ps=32.06
+
+* replica line gates
+* We turn the replica lines off while rep_en is low and pull their pins to the rails. A live but
+* idle ibn_rep sank the leakage of the wake block's off lvt diode switches at ff_hot, in triode.
+* regular Vt and L 0.5 to keep leakage off the master gates
+* transmission gate, because pmaster_gate spans 0.69 V (ss_cold) to 1.32 V (ff_hot)
+XSWREPPN pmaster_gate rep rep_pgate vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSWREPPP pmaster_gate rep_b rep_pgate vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XREPPOFF rep_pgate rep vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* nmaster_gate stays under 0.7 V, so an nmos alone passes it
+XSWREPN nmaster_gate rep rep_ngate vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XREPNOFF rep_ngate rep_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * vrf source, 2 I_B
 * two units of the follower's M2 at its density, body tied to source
@@ -160,9 +172,10 @@ XPDVRZR vrz_raw en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 p
 * minimum size, they only hold gate nodes
 XPDBCF ibp_cf en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPDSOTA isn_ota en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPDBREP ibp_rep en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPDBNCF ibn_cf en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPDSPOTA isp_ota en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPDBNREP ibn_rep en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the replica pins follow rep_en, which is low in power-down as well
+XPDBREP ibp_rep rep_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPDBNREP ibn_rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends loncaf_bias

@@ -29,7 +29,9 @@ ven en_src 0 pwl(0 {vdd*enable} 1u {vdd*enable} 1.001u {vdd})
 ren en_src bias_en 1k
 
 * rep_en is high from 1 us to 3 us in the transient and low elsewhere
-vrep rep_src 0 pwl(0 0 1u 0 1.001u {vdd} 3u {vdd} 3.001u 0)
+* replica=1 holds it high for the replica line currents
+.param replica=0
+vrep rep_src 0 pwl(0 {vdd*replica} 1u {vdd*replica} 1.001u {vdd} 3u {vdd} 3.001u 0)
 rrep rep_src rep_en 1k
 
 xdut iref trim0 trim1 trim2 bias_en rep_en ibp_cf ibn_cf isn_ota isp_ota ibp_rep ibn_rep ped vrf vrz vdd_bias 0 loncaf_bias
@@ -83,10 +85,6 @@ let iline = i(vasota)*ua
 echo "i_isn_ota_ua = $&iline"
 let iline = i(vaspota)*ua
 echo "i_isp_ota_ua = $&iline"
-let iline = i(vabrep)*ua
-echo "i_ibp_rep_ua = $&iline"
-let iline = i(vanrep)*ua
-echo "i_ibn_rep_ua = $&iline"
 let iline = i(vaped)*ua
 echo "i_ped_ua = $&iline"
 echo "vrf = $&v(vrf)"
@@ -114,6 +112,16 @@ echo "rout_isn_ota_pct = $&dpct"
 let dpct = 100*abs(i(vaspota)/$base_spota - 1)
 echo "rout_isp_ota_pct = $&dpct"
 alterparam shift=0
+
+* replica lines, which are off while rep_en is low
+alterparam replica=1
+reset
+op
+let iline = i(vabrep)*1e6
+echo "i_ibp_rep_ua = $&iline"
+let iline = i(vanrep)*1e6
+echo "i_ibn_rep_ua = $&iline"
+alterparam replica=0
 
 * pedestal and reference noise, 10 kHz to 1 MHz
 reset
