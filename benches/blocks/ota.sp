@@ -46,10 +46,11 @@ let ixm_idle_ua = i(vamx)*1e6
 let ixp_idle_ua = i(vamp)*1e6
 let tail_ua = (@m.xdut.xma.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xmb.msky130_fd_pr__nfet_01v8_lvt[id])*1e6
 let gm_pair_us = @m.xdut.xma.msky130_fd_pr__nfet_01v8_lvt[gm]*1e6
-let v_tail = v(xdut.tail)
+let v_tail_a = v(xdut.tail_a)
+let v_tail_b = v(xdut.tail_b)
 let v_vcp = v(xdut.vcp)
 let v_vcn = v(xdut.vcn)
-print idd_ua ixm_idle_ua ixp_idle_ua tail_ua gm_pair_us v_tail v_vcp v_vcn
+print idd_ua ixm_idle_ua ixp_idle_ua tail_ua gm_pair_us v_tail_a v_tail_b v_vcp v_vcn
 
 * saturation margin
 * The triode halves of the cascode gate generators (xpct, xnct) are left out.
@@ -61,7 +62,7 @@ foreach d xma xmb
     set worst = $d
   end
 end
-foreach d xmi0 xmt1 xmt2 xmt3 xmt4 xmi1 xncb xna0 xna1 xka0 xka1 xnb0 xnb1 xkb0 xkb1
+foreach d xmi01 xmi02 xmta1 xmta2 xmta3 xmta4 xmta5 xmtb1 xmtb2 xmtb3 xmtb4 xmtb5 xmi11 xmi12 xncb xna0 xna1 xka0 xka1 xnb0 xnb1 xkb0 xkb1
   let mg = abs(@m.xdut.{$d}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.{$d}.msky130_fd_pr__nfet_01v8[vdsat])
   if mg < mmin
     let mmin = mg
@@ -79,12 +80,20 @@ let margin_mv = mmin*1e3
 print margin_mv
 echo "least margin device: $worst"
 
-* hand figure of thermal noise at xm, gamma 2/3 at 300 K, eight devices
-let gsum = @m.xdut.xma.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xdut.xmb.msky130_fd_pr__nfet_01v8_lvt[gm]
+* hand figure of thermal noise at xm, gamma 2/3 at 300 K
+* Degeneration passes 1/F of the pair noise and (F-1)/F of the split-tail noise to the legs,
+* and adds the noise of XRD through the degenerated gm.
+let gpair = @m.xdut.xma.msky130_fd_pr__nfet_01v8_lvt[gm]
+let rdeg = @r.xdut.xrd.rhead[resistance] + @r.xdut.xrd.rbody[resistance]
+let fdeg = 1 + gpair*rdeg/2
+let gsum = (gpair + @m.xdut.xmb.msky130_fd_pr__nfet_01v8_lvt[gm])/fdeg^2
+let gsum = gsum + 5*(@m.xdut.xmta1.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xmtb1.msky130_fd_pr__nfet_01v8[gm])*((fdeg - 1)/fdeg)^2
 let gsum = gsum + @m.xdut.xpa0.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xdut.xpa1.msky130_fd_pr__pfet_01v8_lvt[gm]
 let gsum = gsum + @m.xdut.xpb0.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xdut.xpb2.msky130_fd_pr__pfet_01v8_lvt[gm]
 let gsum = gsum + @m.xdut.xnb0.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xnb1.msky130_fd_pr__nfet_01v8[gm]
-let noise_hand_xm_na = sqrt(4*1.380649e-23*300*2/3*gsum*990e3)*1e9
+let rdeg_kohm = rdeg/1e3
+let noise_hand_xm_na = sqrt(4*1.380649e-23*300*(2/3*gsum + rdeg*(gpair/fdeg)^2)*990e3)*1e9
+print rdeg_kohm fdeg
 print noise_hand_xm_na
 
 * transconductance

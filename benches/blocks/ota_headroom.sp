@@ -65,7 +65,7 @@ foreach kk 1 1.69
               set worst = "$d at vrz $vr, xm $vx, xp end $side"
             end
           end
-          foreach d xmi0 xmt1 xmt2 xmt3 xmt4 xmi1 xncb xna0 xna1 xka0 xka1 xnb0 xnb1 xkb0 xkb1
+          foreach d xmi01 xmi02 xmta1 xmta2 xmta3 xmta4 xmta5 xmtb1 xmtb2 xmtb3 xmtb4 xmtb5 xmi11 xmi12 xncb xna0 xna1 xka0 xka1 xnb0 xnb1 xkb0 xkb1
             let mg = abs(@m.xdut.{$d}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.{$d}.msky130_fd_pr__nfet_01v8[vdsat])
             if mg < $mvr
               set mvr = "$&mg"
