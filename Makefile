@@ -8,7 +8,7 @@ VVP := build/rtl/loncaf_seq.vvp
 SEQ_CELLS := build/generated/loncaf_seq_cells.spice
 HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 
-.PHONY: all rtl generated top-tt unit signoff test clean
+.PHONY: all rtl generated top-tt unit signoff test crossings clean
 
 all: rtl generated top-tt
 
@@ -46,6 +46,10 @@ signoff: rtl generated
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 test: unit signoff
+
+# one-off runs at the range crossings, outside CI; results go to doc/crossings.md
+crossings: rtl
+	for bench in trim headroom thd wake; do $(SIGNOFF) sim benches/crossings.toml $$bench --samples 0; done
 
 clean:
 	rm -rf build

@@ -32,54 +32,54 @@ XHEADER vdd_mirror en_b vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=5.8 
 * reference input, 10 uA
 * the pin is the cascode gate, and XRREF holds XREF at about 0.3 V VDS
 XRREF iref ref_gate vss sky130_fd_pr__res_high_po w=0.35 l=27
-XREFC ref_gate iref ref_mid vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=10 ad=2.9 as=2.9 pd=25.8 ps=25.8
-* 1 uA a finger, L 8 against flicker noise in the pedestal copy
-XREF ref_mid ref_gate vss vss sky130_fd_pr__nfet_01v8 w=10 l=8 nf=10 ad=2.9 as=2.9 pd=25.8 ps=25.8
+XREFC ref_gate iref ref_mid vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=10 ad=5.8 as=5.8 pd=45.8 ps=45.8
+* 1 uA a finger of 2/8, L 8 against flicker noise in the pedestal copy, wide for a low VDSAT
+XREF ref_mid ref_gate vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 nf=10 ad=5.8 as=5.8 pd=45.8 ps=45.8
 * the bench keeps pushing 10 uA in power-down, so the pin is dumped to vss
 XREFDUMP iref en_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * pedestal sink
 * 1:1 copy of XREF, 2.3 nA rms from 10 kHz to 1 MHz at tt
-XPEDC ped iref ped_mid vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=10 ad=2.9 as=2.9 pd=25.8 ps=25.8
-XPED ped_mid ref_gate vss vss sky130_fd_pr__nfet_01v8 w=10 l=8 nf=10 ad=2.9 as=2.9 pd=25.8 ps=25.8
+XPEDC ped iref ped_mid vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=10 ad=5.8 as=5.8 pd=45.8 ps=45.8
+XPED ped_mid ref_gate vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 nf=10 ad=5.8 as=5.8 pd=45.8 ps=45.8
 
-* trim stage 0, ratio 10:9
-* same 1 um by 8 um fingers as XREF, switches are minimum size on gate nodes
+* trim stage 0, ratio 9:8
+* same 2 um by 8 um fingers as XREF, switches are minimum size on gate nodes
 * the switched fingers get their own cascode, so the fixed fingers keep their VDS at every code
-XS0A stage0_mid ref_gate vss vss sky130_fd_pr__nfet_01v8 w=9 l=8 nf=9 ad=2.61 as=2.61 pd=23.22 ps=23.22
-XS0AC stage1_cas iref stage0_mid vss sky130_fd_pr__nfet_01v8 w=9 l=2 nf=9 ad=2.61 as=2.61 pd=23.22 ps=23.22
-XS0B stage0_sw sw0_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS0BC stage1_cas iref stage0_sw vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS0A stage0_mid ref_gate vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64
+XS0AC stage1_cas iref stage0_mid vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64
+XS0B stage0_sw sw0_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS0BC stage1_cas iref stage0_sw vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSW0N ref_gate t0 sw0_gate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSW0P ref_gate t0_b sw0_gate vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSW0OFF sw0_gate t0_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* trim stage 1, ratio 21:17
-* 45 fingers of 1/4 take 9 or 10 uA, so stage 1 gives 3.4 to 4.7 uA
+* trim stage 1, ratio 19:15
+* 45 fingers of 1/4 take 8 or 9 uA, so stage 1 gives 2.7 to 3.8 uA
 * cascodes in 4/0.5 fingers run at 1/32 of the mirror density, so their low VSG gives the
 * mirror its VSD and XRP1 stays short. With a long resistor XP1C lost saturation at ff_hot.
 XP1 stage1_mid stage1_gate vdd_mirror vdd sky130_fd_pr__pfet_01v8_lvt w=45 l=4 nf=45 ad=13.05 as=13.05 pd=116.1 ps=116.1
 XP1C stage1_gate stage1_cas stage1_mid vdd sky130_fd_pr__pfet_01v8_lvt w=180 l=0.5 nf=45 ad=52.20 as=52.20 pd=386.10 ps=386.10
 XRP1 stage1_gate stage1_cas vss sky130_fd_pr__res_high_po w=0.35 l=2
 XP1OFF stage1_gate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS1A stage1_out stage1_gate vdd_mirror vdd sky130_fd_pr__pfet_01v8_lvt w=17 l=4 nf=17 ad=4.93 as=4.93 pd=43.86 ps=43.86
-XS1AC stage2_cas stage1_cas stage1_out vdd sky130_fd_pr__pfet_01v8_lvt w=68 l=0.5 nf=17 ad=19.72 as=19.72 pd=145.86 ps=145.86
+XS1A stage1_out stage1_gate vdd_mirror vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=4 nf=15 ad=4.35 as=4.35 pd=38.70 ps=38.70
+XS1AC stage2_cas stage1_cas stage1_out vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=15 ad=17.40 as=17.40 pd=128.70 ps=128.70
 XS1B stage1_sw sw1_gate vdd_mirror vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
 XS1BC stage2_cas stage1_cas stage1_sw vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 XSW1N stage1_gate t1 sw1_gate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSW1P stage1_gate t1_b sw1_gate vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSW1OFF sw1_gate t1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* trim stage 2, ratio 32:21
-* 49 fingers of 1/2 in, 42 or 64 out, 4 uA at code 3
+* trim stage 2, ratio 83:52
+* 49 fingers of 1/2 in, 52 or 83 out, 4 uA at code 3
 XN2 stage2_mid stage2_gate vss vss sky130_fd_pr__nfet_01v8 w=49 l=2 nf=49 ad=14.21 as=14.21 pd=126.42 ps=126.42
 XN2C stage2_gate stage2_cas stage2_mid vss sky130_fd_pr__nfet_01v8 w=49 l=1 nf=49 ad=14.21 as=14.21 pd=126.42 ps=126.42
 XRN2 stage2_cas stage2_gate vss sky130_fd_pr__res_high_po w=0.35 l=53
 XN2OFF stage2_gate en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS2A stage2_out stage2_gate vss vss sky130_fd_pr__nfet_01v8 w=42 l=2 nf=42 ad=12.18 as=12.18 pd=108.36 ps=108.36
-XS2AC pmaster_cas stage2_cas stage2_out vss sky130_fd_pr__nfet_01v8 w=42 l=1 nf=42 ad=12.18 as=12.18 pd=108.36 ps=108.36
-XS2B stage2_sw sw2_gate vss vss sky130_fd_pr__nfet_01v8 w=22 l=2 nf=22 ad=6.38 as=6.38 pd=56.76 ps=56.76
-XS2BC pmaster_cas stage2_cas stage2_sw vss sky130_fd_pr__nfet_01v8 w=22 l=1 nf=22 ad=6.38 as=6.38 pd=56.76 ps=56.76
+XS2A stage2_out stage2_gate vss vss sky130_fd_pr__nfet_01v8 w=52 l=2 nf=52 ad=15.08 as=15.08 pd=134.16 ps=134.16
+XS2AC pmaster_cas stage2_cas stage2_out vss sky130_fd_pr__nfet_01v8 w=52 l=1 nf=52 ad=15.08 as=15.08 pd=134.16 ps=134.16
+XS2B stage2_sw sw2_gate vss vss sky130_fd_pr__nfet_01v8 w=31 l=2 nf=31 ad=8.99 as=8.99 pd=79.98 ps=79.98
+XS2BC pmaster_cas stage2_cas stage2_sw vss sky130_fd_pr__nfet_01v8 w=31 l=1 nf=31 ad=8.99 as=8.99 pd=79.98 ps=79.98
 XSW2N stage2_gate t2 sw2_gate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSW2P stage2_gate t2_b sw2_gate vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSW2OFF sw2_gate t2_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -111,7 +111,7 @@ XOVRZC vrz_raw pmaster_cas out_vrz vdd sky130_fd_pr__pfet_01v8_lvt w=224 l=0.5 n
 * nmos master, 2 uA at code 3 in 4 fingers
 XNM nmaster_mid nmaster_gate vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
 XNMC nmaster_gate nmaster_cas nmaster_mid vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
-XRNM nmaster_cas nmaster_gate vss sky130_fd_pr__res_high_po w=0.35 l=114
+XRNM nmaster_cas nmaster_gate vss sky130_fd_pr__res_high_po w=0.35 l=90
 XNMOFF nmaster_gate en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * sunk lines, 0.5 uA a finger

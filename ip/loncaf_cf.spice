@@ -4,12 +4,12 @@
 
 * bias inputs
 * lvt diodes keep ibn near vdd - 0.6 V and ibp near 0.5 V
-XMBP ibn ibn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16
+XMBP ibn ibn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=3 ad=13.92 as=13.92 pd=97.74 ps=97.74
 XMBN ibp ibp vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 
 * loop sources
-* copies of the diodes, vdsat under 0.1 V at ss_cold
-XMSP shift_p ibn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16
+* copies of the diodes, W 48 for 50 mV of margin at ss_cold on code 7
+XMSP shift_p ibn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=3 ad=13.92 as=13.92 pd=97.74 ps=97.74
 XMSN shift_n ibp vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 
 * translinear loop, bodies tied to sources
@@ -37,7 +37,7 @@ XMPCO z bias_cp cas_p vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=3 ad=6.96 as=6
 * nmos mirror, folded input
 XMNI fold_n gate_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 XMNCI gate_n bias_cn fold_n vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNS gate_n ibn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMNS gate_n ibn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XMNO cas_n gate_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 XMNCO z bias_cn cas_n vss sky130_fd_pr__nfet_01v8 w=12 l=1 nf=3 ad=3.48 as=3.48 pd=25.74 ps=25.74
 
@@ -51,7 +51,7 @@ XMPRS bias_cp ibp vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.
 * The replica runs at 16 times the density of XMNCI, so part of the
 * fold_n level is a VGS difference that grows slower than I_B. This
 * keeps XMNCI saturated on the top trim code at ss_hot.
-XMNRS bias_cn ibn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMNRS bias_cn ibn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XMNR bias_cn bias_cn replica_n vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRN replica_n vss vss sky130_fd_pr__res_high_po w=0.35 l=45
 

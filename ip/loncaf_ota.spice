@@ -34,7 +34,7 @@ XMTB5 tail_b isn vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58
 * and XPCB is a cascode replica at the mirror current density, so the gate tracks over corners and trim.
 XMI11 vcp isn vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMI12 vcp isn vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPCT vcps vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.45 l=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
+XPCT vcps vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.58 l=1 ad=0.4582 as=0.4582 pd=3.74 ps=3.74
 XPCB vcp vcp vcps vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=2 ad=17.4 as=17.4 pd=120.6 ps=120.6
 
 * nmos cascode gate
