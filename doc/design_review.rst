@@ -45,8 +45,8 @@ plan added cases S1 and S2. No limit was eased for any of them.
        over 10% in f0, wider than the 0.95 to 1.05 MHz window.
      - risks f0 rows
      - Trim ratio from integer units, set from the simulated f0 per code.
-       In the whole circuit f0 moves as about I^0.77, so r is 1.11 in
-       current (10:9, 21:17 and 32:21), about 8.5% in f0.
+       As built, r is about 1.125 in current (9:8, 19:15 and 83:52), 8.5
+       to 8.9% in f0, and the corners use codes 1 to 6.
      - ``trim`` prints ``max_step_pct``
    * - R5
      - Picking the code at the -90 degree point reads f0 8.5% low, because
