@@ -16,7 +16,8 @@ from meas import distortion, noise, rawfile, response, settling  # noqa: E402
 TARGET_F0 = 1.0e6
 CODES = range(8)
 NOMINAL_CODE = 3
-# bench level that the sense mirror's 1 Mohm returns to, near the f node at rest
+# level that the sense mirror's 1 Mohm returns to during the search; the
+# benches after it use the rest level of in that the search found at their code
 QUIET_LEVEL = 0.85
 
 
@@ -36,9 +37,9 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def trim_params(code):
+def trim_params(code, quiet=QUIET_LEVEL):
     bits = " ".join(f"trim_b{bit}={(code >> bit) & 1}" for bit in range(3))
-    return f".param {bits} vquiet={QUIET_LEVEL}"
+    return f".param {bits} vquiet={quiet:.6g}"
 
 
 def run_deck(env, name, body, params=""):
@@ -84,7 +85,26 @@ def trim_search(env):
             f"gain {fits[code]['gain']:.4f}, pole {fits[code]['fp'] / 1e6:.2f} MHz, "
             f"fit error {fits[code]['rms_error']:.2e}")
     code = response.nearest_code({c: fit["f0"] for c, fit in fits.items()}, TARGET_F0)
+    rest = rest_levels((folder / "trim.log").read_text())
+    for c in CODES:
+        fits[c]["rest"] = rest[c]
     return code, fits
+
+
+def rest_levels(log_text):
+    """The operating point of in after each code's AC run, in code order."""
+    import re
+
+    levels = [float(m.group(1)) for m in re.finditer(r"^v\(in\) = ([-+0-9.eE]+)\s*$", log_text, re.M)]
+    if len(levels) != len(CODES):
+        raise BenchError(f"found {len(levels)} rest levels of in, not {len(CODES)}")
+    return dict(zip(CODES, levels))
+
+
+def searched(env):
+    """Trim code by the search, and the deck parameters for it."""
+    code, fits = trim_search(env)
+    return code, trim_params(code, fits[code]["rest"])
 
 
 def bench_trim(env):
@@ -96,21 +116,22 @@ def bench_trim(env):
         "f0_untrimmed_mhz": fits[NOMINAL_CODE]["f0"] / 1e6,
         "max_step_pct": response.max_step_pct({c: fit["f0"] for c, fit in fits.items()}),
         "dc_gain": fits[code]["gain"],
+        "in_rest_v": fits[code]["rest"],
     }
 
 
 # benches after the search
 
 def bench_noise(env):
-    code, _ = trim_search(env)
-    folder = run_deck(env, "noise", deck_text("noise"), trim_params(code))
+    code, params = searched(env)
+    folder = run_deck(env, "noise", deck_text("noise"), params)
     freq, traces = rawfile.read(folder / "noise.raw", ["inoise_spectrum"])
     return {"in_rms_na": noise.integrate_rms(freq, traces["inoise_spectrum"], 1e4, 1e6) * 1e9, "code": code}
 
 
 def bench_thd(env):
-    code, _ = trim_search(env)
-    folder = run_deck(env, "thd", deck_text("thd"), trim_params(code))
+    code, params = searched(env)
+    folder = run_deck(env, "thd", deck_text("thd"), params)
     time, traces = rawfile.read(folder / "thd.raw", ["i(v.xadc.vread)"])
     current = traces["i(v.xadc.vread)"]
     return {"thd_pct": distortion.thd_pct(time, current, 100e3, 4), "code": code,
@@ -118,8 +139,8 @@ def bench_thd(env):
 
 
 def bench_loop(env):
-    code, _ = trim_search(env)
-    folder = run_deck(env, "loop", deck_text("loop"), trim_params(code))
+    code, params = searched(env)
+    folder = run_deck(env, "loop", deck_text("loop"), params)
     freq, traces = rawfile.read(folder / "loop.raw", ["i(vloopback)", "i(vinject)"])
     import numpy as np
 
@@ -147,8 +168,8 @@ def edge_times(time, traces, vdd):
 def bench_wake(env):
     import numpy as np
 
-    code, _ = trim_search(env)
-    folder = run_deck(env, "wake", deck_text("wake"), trim_params(code))
+    code, params = searched(env)
+    folder = run_deck(env, "wake", deck_text("wake"), params)
     time, traces = rawfile.read(folder / "wake.raw", ["i(v.xadc.vread)", "v(pd)", "v(ready)"])
     current = traces["i(v.xadc.vread)"]
     pd_fall, ready_rise = edge_times(time, traces, float(env["SIGNOFF_VDD"]))
@@ -166,8 +187,8 @@ def bench_wake(env):
 
 
 def bench_top(env):
-    code, _ = trim_search(env)
-    folder = run_deck(env, "top", deck_text("top"), trim_params(code))
+    code, params = searched(env)
+    folder = run_deck(env, "top", deck_text("top"), params)
     time, traces = rawfile.read(folder / "top.raw", ["i(v.xadc.vread)", "v(pd)", "v(ready)"])
     pd_fall, ready_rise = edge_times(time, traces, float(env["SIGNOFF_VDD"]))
     if ready_rise > TONE_START:
@@ -179,8 +200,8 @@ def bench_top(env):
 def bench_supply(env):
     import numpy as np
 
-    code, _ = trim_search(env)
-    folder = run_deck(env, "supply", deck_text("supply"), trim_params(code))
+    code, params = searched(env)
+    folder = run_deck(env, "supply", deck_text("supply"), params)
     time, traces = rawfile.read(folder / "supply.raw", ["i(vdd)", "i(vccd)", "v(pd)", "v(ready)"])
     pd_fall, ready_rise = edge_times(time, traces, float(env["SIGNOFF_VDD"]))
     asleep = (time > pd_fall - 1.5e-6) & (time < pd_fall - 0.1e-6)
@@ -244,7 +265,7 @@ IDLE_CURRENT = 0.5e-6
 
 
 def bench_headroom(env):
-    code, _ = trim_search(env)
+    code, params = searched(env)
     devices = mosfets(env["SIGNOFF_NETLIST"])
     probes = []
     cases = [(c, i) for c in sorted({code, 7}) for i in (0, 20)]
@@ -259,7 +280,7 @@ def bench_headroom(env):
         for _, _, name in devices:
             probes.append(f"print @{name}[vds] @{name}[vdsat] @{name}[id]")
     text = deck_text("headroom").replace("* @probes", "\n".join(probes))
-    folder = run_deck(env, "headroom", text, trim_params(code))
+    folder = run_deck(env, "headroom", text, params)
     log_text = (folder / "headroom.log").read_text()
     return headroom_figures(log_text, devices, cases)
 

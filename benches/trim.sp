@@ -37,6 +37,8 @@ alterparam trim_b2=0
 reset
 ac dec 25 10k 100meg
 write trim_0.raw i(v.xadc.vread)
+op
+print v(in)
 
 alterparam trim_b0=1
 alterparam trim_b1=0
@@ -44,6 +46,8 @@ alterparam trim_b2=0
 reset
 ac dec 25 10k 100meg
 write trim_1.raw i(v.xadc.vread)
+op
+print v(in)
 
 alterparam trim_b0=0
 alterparam trim_b1=1
@@ -51,6 +55,8 @@ alterparam trim_b2=0
 reset
 ac dec 25 10k 100meg
 write trim_2.raw i(v.xadc.vread)
+op
+print v(in)
 
 alterparam trim_b0=1
 alterparam trim_b1=1
@@ -58,6 +64,8 @@ alterparam trim_b2=0
 reset
 ac dec 25 10k 100meg
 write trim_3.raw i(v.xadc.vread)
+op
+print v(in)
 
 alterparam trim_b0=0
 alterparam trim_b1=0
@@ -65,6 +73,8 @@ alterparam trim_b2=1
 reset
 ac dec 25 10k 100meg
 write trim_4.raw i(v.xadc.vread)
+op
+print v(in)
 
 alterparam trim_b0=1
 alterparam trim_b1=0
@@ -72,6 +82,8 @@ alterparam trim_b2=1
 reset
 ac dec 25 10k 100meg
 write trim_5.raw i(v.xadc.vread)
+op
+print v(in)
 
 alterparam trim_b0=0
 alterparam trim_b1=1
@@ -79,6 +91,8 @@ alterparam trim_b2=1
 reset
 ac dec 25 10k 100meg
 write trim_6.raw i(v.xadc.vread)
+op
+print v(in)
 
 alterparam trim_b0=1
 alterparam trim_b1=1
@@ -86,5 +100,7 @@ alterparam trim_b2=1
 reset
 ac dec 25 10k 100meg
 write trim_7.raw i(v.xadc.vread)
+op
+print v(in)
 .endc
 .end

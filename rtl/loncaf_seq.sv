@@ -8,7 +8,7 @@
 
 module loncaf_seq #(
     parameter int PRECHARGE_CYCLES = 22,
-    parameter int SETTLE_CYCLES = 15
+    parameter int SETTLE_CYCLES = 19
 ) (
     input  logic clk,
     input  logic rst_n,
