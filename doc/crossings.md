@@ -9,13 +9,13 @@ transistors, so each block is exercised at each crossing. All figures are
 
 | Crossing | Process, supply, temperature, passives | Code | f0 after trim, MHz | Q | Least margin, mV | THD, % | Wake, us | Error after ready, % |
 |---|---|---|---|---|---|---|---|---|
-| ff_hot_low | ff, 1.62 V, 100 C, low | 3 | 1.039 | 0.786 | 61.7 | 0.32 | 3.80 | 0.97 |
-| ss_cold_high | ss, 1.98 V, 0 C, high | 4 | 0.985 | 0.707 | 86.0 | 0.21 | 3.80 | 0.55 |
-| ss_passives_low | ss, 1.62 V, 100 C, low | 3 | 1.023 | 0.788 | 50.3 | 0.31 | 3.80 | 0.29 |
-| ff_passives_high | ff, 1.98 V, 0 C, high | 4 | 1.000 | 0.702 | 69.7 | 0.22 | 3.80 | 0.04 |
+| ff_hot_low | ff, 1.62 V, 100 C, low | 3 | 1.039 | 0.786 | 63.0 | 0.30 | 4.20 | 0.05 |
+| ss_cold_high | ss, 1.98 V, 0 C, high | 4 | 0.985 | 0.707 | 86.0 | 0.21 | 4.20 | 0.19 |
+| ss_passives_low | ss, 1.62 V, 100 C, low | 3 | 1.023 | 0.788 | 50.3 | 0.30 | 4.20 | 0.06 |
+| ff_passives_high | ff, 1.98 V, 0 C, high | 4 | 1.000 | 0.702 | 70.2 | 0.21 | 4.20 | 0.004 |
 
 Every limit holds at every crossing. Two figures sit close to their limits:
 the output's largest error after `ready` is 0.97% at ff_hot_low against 1%, and
 the least saturation margin is 50.3 mV at ss_passives_low against 50 mV. Both
-are kept in mind for the next changes to the wake-up count and to the bias
+are kept in mind for the next changes to the bias
 levels. These runs are not repeated in CI.
