@@ -14,8 +14,8 @@ transistors, so each block is exercised at each crossing. All figures are
 | ss_passives_low | ss, 1.62 V, 100 C, low | 3 | 1.023 | 0.788 | 50.3 | 0.30 | 4.20 | 0.06 |
 | ff_passives_high | ff, 1.98 V, 0 C, high | 4 | 1.000 | 0.702 | 70.2 | 0.21 | 4.20 | 0.004 |
 
-Every limit holds at every crossing. Two figures sit close to their limits:
-the output's largest error after `ready` is 0.97% at ff_hot_low against 1%, and
-the least saturation margin is 50.3 mV at ss_passives_low against 50 mV. Both
-are kept in mind for the next changes to the bias
-levels. These runs are not repeated in CI.
+Every limit holds at every crossing. The least saturation margin, 50.3 mV at
+ss_passives_low, sits just on its 50 mV limit. A first pass of these runs, with
+`ready` raised four cycles earlier, gave 0.97% error after `ready` at
+ff_hot_low (see `doc/notes/wake-ready-count.md`). These runs are not repeated
+in CI.
