@@ -8,6 +8,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
@@ -142,20 +144,10 @@ def bench_loop(env):
     code, params = searched(env)
     folder = run_deck(env, "loop", deck_text("loop"), params)
     freq, traces = rawfile.read(folder / "loop.raw", ["i(vloopback)", "i(vinject)"])
-    import numpy as np
-
     loop_gain = -traces["i(vloopback)"] / traces["i(vinject)"]
-    magnitude = np.abs(loop_gain)
-    below = np.nonzero(magnitude < 1)[0]
-    if below.size == 0 or below[0] == 0:
-        raise BenchError("loop gain never crosses unity inside the sweep")
-    i = below[0]
-    fraction = (np.log(magnitude[i - 1])) / (np.log(magnitude[i - 1]) - np.log(magnitude[i]))
-    phase = np.unwrap(np.angle(loop_gain))
-    crossing_phase = phase[i - 1] + fraction * (phase[i] - phase[i - 1])
-    crossing_freq = np.exp(np.log(freq[i - 1]) + fraction * (np.log(freq[i]) - np.log(freq[i - 1])))
-    return {"pm_deg": 180 + np.degrees(crossing_phase), "ugf_mhz": crossing_freq / 1e6,
-            "dc_loop_gain_db": 20 * np.log10(magnitude[0]), "code": code}
+    margin, crossing = response.phase_margin(freq, loop_gain)
+    return {"pm_deg": margin, "ugf_mhz": crossing / 1e6,
+            "dc_loop_gain_db": 20 * np.log10(np.abs(loop_gain[0])), "code": code}
 
 
 def edge_times(time, traces, vdd):
@@ -166,8 +158,6 @@ def edge_times(time, traces, vdd):
 
 
 def bench_wake(env):
-    import numpy as np
-
     code, params = searched(env)
     folder = run_deck(env, "wake", deck_text("wake"), params)
     time, traces = rawfile.read(folder / "wake.raw", ["i(v.xadc.vread)", "v(pd)", "v(ready)"])
@@ -198,8 +188,6 @@ def bench_top(env):
 
 
 def bench_supply(env):
-    import numpy as np
-
     code, params = searched(env)
     folder = run_deck(env, "supply", deck_text("supply"), params)
     time, traces = rawfile.read(folder / "supply.raw", ["i(vdd)", "i(vccd)", "v(pd)", "v(ready)"])
@@ -320,6 +308,8 @@ def headroom_figures(log_text, devices, cases):
                 least = (margin, f"{block}/{instance}", case_code, current)
             if margin < 0.05:
                 log(f"margin {margin * 1e3:.1f} mV: {block}/{instance} at code {case_code}, {current} uA in")
+    if least is None:
+        raise BenchError("no device in saturation was found")
     log(f"least margin {least[0] * 1e3:.1f} mV: {least[1]} at code {least[2]}, {least[3]} uA in")
     return {
         "margin_mv": least[0] * 1e3,

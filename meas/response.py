@@ -62,3 +62,21 @@ def max_step_pct(f0_by_code):
         raise ValueError("codes must be contiguous")
     steps = [abs(f0_by_code[b] / f0_by_code[a] - 1) * 100 for a, b in zip(codes, codes[1:])]
     return max(steps)
+
+
+def phase_margin(freq, loop_gain):
+    """Phase margin in degrees and unity-gain frequency of a loop gain T (closed loop 1/(1+T))."""
+    freq = np.asarray(freq, dtype=float)
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    if freq.shape != loop_gain.shape or freq.size < 2 or not np.all(np.isfinite(loop_gain)):
+        raise ValueError("loop gain is short or not finite")
+    magnitude = np.abs(loop_gain)
+    below = np.nonzero(magnitude < 1)[0]
+    if below.size == 0 or below[0] == 0:
+        raise ValueError("loop gain never crosses unity inside the sweep")
+    i = below[0]
+    fraction = np.log(magnitude[i - 1]) / (np.log(magnitude[i - 1]) - np.log(magnitude[i]))
+    phase = np.unwrap(np.angle(loop_gain))
+    crossing_phase = phase[i - 1] + fraction * (phase[i] - phase[i - 1])
+    crossing_freq = np.exp(np.log(freq[i - 1]) + fraction * (np.log(freq[i]) - np.log(freq[i - 1])))
+    return float(180 + np.degrees(crossing_phase)), float(crossing_freq)

@@ -74,3 +74,46 @@ def test_max_step_both_orders(f0s, expected):
 def test_max_step_needs_contiguous_codes():
     with pytest.raises(ValueError):
         response.max_step_pct({0: 1.0, 2: 1.1})
+
+
+def integrator_with_pole(unity, pole):
+    freq = np.logspace(3, 8, 801)
+    s = 2j * np.pi * freq
+    return freq, (2 * np.pi * unity) / s / (1 + s / (2 * np.pi * pole))
+
+
+def test_phase_margin_of_integrator_with_pole():
+    # |T| = 1 where (f/unity) sqrt(1 + (f/pole)^2) = 1
+    freq, loop_gain = integrator_with_pole(0.72e6, 1.39e6)
+    margin, crossing = response.phase_margin(freq, loop_gain)
+    f = 0.72e6
+    for _ in range(50):
+        f = 0.72e6 / np.sqrt(1 + (f / 1.39e6) ** 2)
+    assert crossing == pytest.approx(f, rel=1e-3)
+    assert margin == pytest.approx(90 - np.degrees(np.arctan(f / 1.39e6)), abs=0.1)
+
+
+@pytest.mark.parametrize("poles", [(1.39e6, 20e6), (20e6, 1.39e6)])
+def test_phase_margin_two_poles_both_orders(poles):
+    freq = np.logspace(3, 8, 801)
+    s = 2j * np.pi * freq
+    loop_gain = (2 * np.pi * 0.72e6) / s / (1 + s / (2 * np.pi * poles[0])) / (1 + s / (2 * np.pi * poles[1]))
+    margin, crossing = response.phase_margin(freq, loop_gain)
+    phase = -90 - np.degrees(np.arctan(crossing / 1.39e6)) - np.degrees(np.arctan(crossing / 20e6))
+    assert margin == pytest.approx(180 + phase, abs=0.1)
+    assert 40 < margin < 70
+
+
+def test_phase_margin_sign_matters():
+    # a loop gain of the wrong sign has 180 degrees less margin
+    freq, loop_gain = integrator_with_pole(0.72e6, 1.39e6)
+    good, _ = response.phase_margin(freq, loop_gain)
+    bad, _ = response.phase_margin(freq, -loop_gain)
+    assert bad == pytest.approx(good - 180, abs=0.1) or bad == pytest.approx(good + 180, abs=0.1)
+    assert abs(bad - good) > 170
+
+
+def test_phase_margin_needs_a_crossing():
+    freq, loop_gain = integrator_with_pole(0.72e6, 1.39e6)
+    with pytest.raises(ValueError):
+        response.phase_margin(freq, loop_gain * 1e6)
