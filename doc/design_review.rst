@@ -75,7 +75,8 @@ plan added cases S1 and S2. No limit was eased for any of them.
      - CI log of bench times
    * - S1
      - With ``pd`` high and the 10 MHz clock running, the 14 flops of the
-       sequencer draw about 2.5 uA from ``vccd`` at ff_hot, while
+       sequencer draw about 2.5 uA from ``vccd`` at ff_hot (one-off
+       transistor run of the synthesised cells, schematic), while
        ``idd_pd_ua`` read only ``vdd``.
      - blocks power-down limit
      - The sequencer gates its clock with ``pd``, and ``idd_pd_ua`` is the

@@ -14,3 +14,5 @@ The fix keeps lvt and changes geometry:
 Stage 1 got the same treatment (XP1, XS1A, XS1B in 1/4 fingers, cascodes in 4/0.5). The least margin in the block is now 50.2 mV (XREF at ff_hot, unchanged from the first cut) and at least 71 mV elsewhere, at codes 0, 3 and 7 and every corner.
 
 Note that pfet_01v8_lvt with W = 7 and L = 1 lands in the model bin plowvt_model.13, whose u0 goes negative at some temperatures, so ngspice stops with a fatal parameter check. XOVRZ first used that size and was moved to 14 fingers of 1/2.
+
+All figures in this note are schematic, from the block bench `bias` (`signoff sim benches/blocks/loncaf_bias.toml bias`) at the five corners and codes 0, 3 and 7.

@@ -9,3 +9,5 @@ Power-down current is now 0.042 uA for the bias block and 0.044 uA for bias and 
 ## Reference pull-downs
 
 With vrf left at 0.85 V and its bias lines off, the follower drew 24 uA in power-down. vrf, vrz, their filter caps and both source nodes are now pulled to vss by regular-Vt nfets (1/0.5) on en_b. The bypass gates are lvt, but in power-down both their sides sit at vss, so they do not leak. Power-down current at ff_hot is now 0.027 uA for the bias block and 0.028 uA for bias and wake together.
+
+All figures in this note are schematic, from the block benches `bias` and `wake` in `benches/blocks/loncaf_bias.toml`, powered down at ff_hot.

@@ -26,3 +26,5 @@ Results from the block bench (code 3, rep_en low):
 All figures are in nV/rtHz. The targets are vrz under 5 at 1 MHz and under 20 at 100 kHz, and vrf under 20 at 1 MHz. The 10 kHz figures are still high, but there s C1 and s C2 are small. When the bypass opens, vrf and vrz move by at most 0.21 mV once settled, with a peak of 1.03 mV on vrf at ff_hot.
 
 The whole-filter noise bench now gives 9.3 nA rms at tt (code 3), 11.0 nA at ss_hot (code 6) and 9.6 nA at ff_hot (code 3), from 10 kHz to 1 MHz.
+
+All figures in this note are schematic, from the block bench `bias` for the reference densities, and the whole-circuit `noise` bench (`signoff sim signoff/loncaf.toml noise --samples 0`) for the input-referred figures.

@@ -17,3 +17,5 @@ Whole-circuit results with `--samples 0`, before and after the change:
 | ff_hot | -308.8 / 24.5 | 3.80 / 3.80 | 0.528 / 0.524 | 0.191 / 0.191 | 1.018 / 1.018 | 0.755 / 0.755 |
 
 The replica devices no longer show up at ff_hot. The margin there is still short of 50 mV, set now by devices that the replica line had hidden: the OTA tail devices (XMT1 to XMT4, 24.5 mV at code 7 and 20 uA in) and the pedestal and reference stacks of the bias block (XPEDC 39.3 mV, XPED 44.4 mV, XREF 47.9 mV). The f node sits at 0.53 V at ff_hot, which leaves little room for the two-device pedestal stack. The precharge is unchanged, and the block wake bench gives the same settling as before (f 0.94 to 1.18 us, z 1.24 to 1.72 us).
+
+All figures in this note are schematic, from the whole-circuit benches `headroom`, `wake`, `supply` and `trim` (`signoff sim signoff/loncaf.toml BENCH --samples 0`).

@@ -31,3 +31,7 @@ We moved to r of about 1.11 with integer unit ratios of 10:9, 21:17 and 32:21 fo
 | largest step | 11.12% | 11.51% | 11.45% | 11.25% | 11.17% |
 
 Currents are I_B on ibp_cf in uA. The largest step, 11.5% at ss_cold, gives about 8.7% in f0. Note that the range from code 0 to code 7 is now 2.08 times in current, about 1.76 times in f0, against 2.53 and 2.04 before, so the corners' untrimmed f0 must fit inside it.
+
+The ratios were later raised to 9:8, 19:15 and 83:52, when the linearised OTA made f0 less sensitive to the bias (see headroom-corners.md).
+
+All figures in this note are schematic, from the block bench `bias` for the currents, and the whole-circuit `trim` bench for the f0 steps.

@@ -20,3 +20,5 @@ The fix keeps the last arrangement and widens XTVRF to 3.3/1, which brings it ne
 At code 7 the window is narrow at both ss_cold and ff_hot, from opposite sides. The `bias_follower` bench drives the real follower from this block with 0 and plus and minus 10 uA into f. Its loop devices and their sources keep at least 52 mV at ss_cold (XMSP) and 47.5 mV at ff_hot (XM4) on code 7, and at least 76 mV everywhere else. Moving vrf up or down trades one of these against the other.
 
 At code 0 the follower's own output mirror XMPO drops to 5 to 20 mV, and to -8 mV at ff_hot, with 10 uA through f. It does not depend on vrf and belongs to the follower.
+
+All figures in this note are schematic, from the block benches `bias` and `bias_follower` in `benches/blocks/loncaf_bias.toml`.

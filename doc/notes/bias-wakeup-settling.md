@@ -8,3 +8,5 @@ We made three changes:
 - Stage 1 and stage 2 use narrower fingers, which halves their gate area for the same ratios.
 
 The lines now settle in 0.80 to 0.92 us and vrf in 0.89 to 1.13 us. vrz takes up to 1.34 us at ss_cold, because 14 uA must slew 7 pF to 0.92 V after the lines are up. The wake bench still brings C2 to within 1% in 1.72 us of bias_en at ss_cold, inside the 2 us budget.
+
+All figures in this note are schematic, from the block benches `bias` and `wake` in `benches/blocks/loncaf_bias.toml`.

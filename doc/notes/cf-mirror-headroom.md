@@ -19,3 +19,5 @@ The nmos cascode bias first scaled too hard with the trim and squeezed XMNCI on 
 ## What is still open
 
 With 10 uA through f on the lowest trim code (I_B x 0.67) the least margin is between -30 and +6 mV at every corner. At rest that code is clean.
+
+All figures in this note are schematic, from the block bench `cf` (`signoff sim benches/blocks/loncaf_cf.toml cf`).

@@ -17,3 +17,5 @@ The trim ratio was raised at the same time from 10:9, 21:17 and 32:21 to 9:8,
 19:15 and 83:52 (r about 1.125), because the linearised OTA made f0 less
 sensitive to the bias (7.8% a code) and left ss_hot and ff_cold on the end
 codes. The steps are now 8.5 to 8.9% of f0 and the corners use codes 1 to 6.
+
+All figures in this note are schematic, from the whole-circuit `headroom` bench, in `signoff sim signoff/loncaf.toml headroom --samples 0` and in the whole `signoff run`.

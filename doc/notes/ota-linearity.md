@@ -17,3 +17,5 @@ We checked that res_high_po makes thermal noise in ngspice (6.8 nV/rtHz for XRD 
 | f0 after trim, 20 mismatch samples | ss_hot | 0.966 to 1.027 MHz | 0.971 to 1.027 MHz |
 | Input noise | ss_hot | 11.0 nA | 12.3 nA |
 | Active supply current | tt | 171 uA | 188 uA |
+
+All figures in this note are schematic, from the whole-circuit benches `thd`, `headroom`, `trim` and `noise` (`signoff sim signoff/loncaf.toml BENCH`, mismatch rows with 20 samples).

@@ -24,3 +24,5 @@ flow's clock tree. The remaining skip came from the time step: the same
 netlist alone failed with a 5 ns maximum step and passed with 2 ns, and with the
 analog macro beside it only 0.5 ns gave a clean count. The bench now uses
 0.5 ns.
+
+All figures in this note are schematic, from a one-off transistor run of the synthesised cells alone (a scratch deck, not kept) and the whole-circuit `supply` bench.

@@ -14,3 +14,5 @@ At the same time the benches stopped returning the sense mirror's 1 Mohm to a
 fixed 0.85 V. `in` rests between 0.52 V (ff_hot) and 0.84 V (ss_cold), so the
 fixed level put up to 0.3 uA of DC error on the input. Each bench now returns
 it to the rest level of `in` that its own trim search finds at the chosen code.
+
+All figures in this note are schematic, from the whole-circuit `wake` bench and `make crossings`.

@@ -13,3 +13,5 @@ Each replica now copies the loop devices: pfet_01v8_lvt 12/1 and nfet_01v8_lvt 5
 | ff_hot | -143.4 | -0.5 | -3.5 | 0.94 | 1.27 |
 
 Settling is counted from bias_en to within 1% of the final level. Note that the z replica is the same copy of the loop, so it sits where f would sit for an input at vrz (79.7 mV above vrz at ss_cold, 143 mV below at ff_hot). In the filter the OTA holds z at vrz, so C2 still takes that step after release.
+
+All figures in this note are schematic, from the block bench `wake` in `benches/blocks/loncaf_bias.toml`.
