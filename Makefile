@@ -1,16 +1,30 @@
 # Loncaf build and checks. `make` builds from source and runs the top bench at
 # the typical corner; `make test` runs the unit tests and the whole sign-off.
 
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+# the command benches call python3, which must be the environment's
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VVP := build/rtl/loncaf_seq.vvp
 SEQ_CELLS := build/generated/loncaf_seq_cells.spice
 HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN :=
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: all rtl generated top-tt unit signoff test crossings clean
+.PHONY: all venv rtl generated layout top-tt unit signoff test crossings clean
 
-all: rtl generated top-tt
+all: rtl generated layout top-tt
+
+# Python steps and the command benches run from the project's own environment
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
+	touch $@
 
 rtl: $(VVP) $(SEQ_CELLS)
 
@@ -19,25 +33,34 @@ $(VVP): rtl/loncaf_seq.sv rtl/loncaf_seq_cosim.sv
 	iverilog -g2012 -Wall -o $@ rtl/loncaf_seq_cosim.sv rtl/loncaf_seq.sv
 
 # the sequencer as kit cells, for the supply bench
-$(SEQ_CELLS): rtl/loncaf_seq.sv scripts/seq_synth.ys scripts/seq_cells.py
+$(SEQ_CELLS): rtl/loncaf_seq.sv scripts/seq_synth.ys scripts/seq_cells.py $(VENV)/.done
 	mkdir -p $(@D)
 	cp $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib build/generated/cells_tt.lib
 	TMPDIR=/tmp yosys -q -s scripts/seq_synth.ys -l build/generated/seq_synth.log
 	$(PYTHON) scripts/seq_cells.py build/generated/loncaf_seq.json $(HD)/spice/sky130_fd_sc_hd.spice $@
 
+# drawn blocks, each from its own Magic script, run in build/layout
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p $(@D)
+	rm -f $(@D)/$*.mag $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $*.log 2>&1 < /dev/null
+	test -s $@
+
 # committed generated netlists must equal what their generators type out now
-generated:
+generated: venv
 	mkdir -p build/generated
 	$(PYTHON) scripts/caps_netlist.py build/generated/loncaf_caps.spice
 	diff -u ip/loncaf_caps.spice build/generated/loncaf_caps.spice
 
-top-tt: rtl
+top-tt: rtl venv
 	$(SIGNOFF) sim signoff/loncaf.toml top --corner tt
 
-unit:
+unit: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl generated
+signoff: rtl generated layout venv
 	@status=0; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config || status=1; \
@@ -48,7 +71,7 @@ signoff: rtl generated
 test: unit signoff
 
 # one-off runs at the range crossings, outside CI; results go to doc/crossings.md
-crossings: rtl
+crossings: rtl venv
 	for bench in trim headroom thd wake; do $(SIGNOFF) sim benches/crossings.toml $$bench --samples 0; done
 
 clean:
