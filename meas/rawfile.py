@@ -20,8 +20,8 @@ def read(path, names):
         # spicelib takes no axis from ngspice's "frequency grid=3" line, so the
         # scale is read as the first trace
         scale = raw.get_trace_names()[0]
-        if scale.lower() not in ("time", "frequency"):
-            raise RawError(f"{path}: first trace is {scale}, not time or frequency")
+        if scale.lower() not in ("time", "frequency", "i(i-sweep)", "v(v-sweep)"):
+            raise RawError(f"{path}: first trace is {scale}, not time, frequency or a sweep")
         axis = np.asarray(raw.get_trace(0).get_wave())
         traces = {}
         available = {name.lower(): name for name in raw.get_trace_names()}

@@ -44,3 +44,18 @@ def test_garbled_header_fails(biquad_raw, tmp_path):
 def test_missing_trace_fails(biquad_raw):
     with pytest.raises(rawfile.RawError):
         rawfile.read(biquad_raw, ["v(nowhere)"])
+
+
+def test_reads_dc_sweep(tmp_path):
+    import shutil
+    import subprocess
+    from pathlib import Path
+
+    deck = tmp_path / "divider_dc.sp"
+    shutil.copy(Path(__file__).parent / "cases" / "divider_dc.sp", deck)
+    subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, check=True, capture_output=True, timeout=60)
+    sweep, traces = rawfile.read(tmp_path / "divider_dc.raw", ["v(a)"])
+    assert sweep[0] == pytest.approx(0.0, abs=1e-15)
+    assert sweep[-1] == pytest.approx(20e-6)
+    assert traces["v(a)"][-1] == pytest.approx(20e-3, rel=1e-6)
+    assert sweep.size == 21
