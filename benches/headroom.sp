@@ -1,10 +1,10 @@
-Loncaf headroom, operating points at 0 and 20 uA in
-.param iin=10u
+Loncaf headroom, operating points at 0 and 20 uA in and with the follower at full signal
+.param iin=10u iz=0
 * supply and reference
 Vdd vdd 0 {vdd}
-Iref 0 iref dc 10u
-Rref iref 0 10meg
-Cref iref 0 1p
+Vref vref 0 {vdd}
+Vbref vbref 0 {vdd}
+Xref iref vref vbref 0 bench_reference
 
 * static control pins through driver resistance
 Vtrim0 t0 0 {vdd*trim_b0}
@@ -24,6 +24,9 @@ Rclamp cl clamp 1k
 Iin 0 in dc {iin}
 Xsrc in quiet sense_mirror
 Vquiet quiet 0 {vquiet}
+
+* test current drawn from z, which the follower's z output must supply
+Iz xdut.z 0 dc {iz}
 
 * macro and ADC input
 Xdut vdd 0 in out iref trim0 trim1 trim2 bias_en rep_en clamp loncaf

@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from meas import distortion, noise, rawfile, response, settling  # noqa: E402
+from meas import distortion, noise, rawfile, response, settling, transfer  # noqa: E402
 
 TARGET_F0 = 1.0e6
 CODES = range(8)
@@ -44,7 +44,7 @@ def trim_params(code, quiet=QUIET_LEVEL):
     return f".param {bits} vquiet={quiet:.6g}"
 
 
-def run_deck(env, name, body, params=""):
+def run_deck(env, name, body, params="", netlist=""):
     """Writes and runs one ngspice deck in the run folder; returns the folder."""
     folder = Path(env["SIGNOFF_DIR"])
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset norefvalue\n")
@@ -55,6 +55,7 @@ def run_deck(env, name, body, params=""):
         f".include {env['SIGNOFF_NETLIST']}",
         f".include {ROOT / 'ip' / 'loncaf.spice'}",
         f".include {ROOT / 'benches' / 'fixture.spice'}",
+        netlist,
         params,
         rest.replace("$ROOT", str(ROOT)),
     ])
@@ -119,6 +120,8 @@ def bench_trim(env):
         "max_step_pct": response.max_step_pct({c: fit["f0"] for c, fit in fits.items()}),
         "dc_gain": fits[code]["gain"],
         "in_rest_v": fits[code]["rest"],
+        "in_rest_code0_v": fits[0]["rest"],
+        "in_rest_code7_v": fits[7]["rest"],
     }
 
 
@@ -140,14 +143,61 @@ def bench_thd(env):
             "out_peak_ua": distortion.amplitude(time, current, 100e3, 4) * 1e6}
 
 
+def open_loop_top():
+    """The analog top as ip/loncaf.spice has it, with the OTA's x- leg on a port of its own."""
+    lines = (ROOT / "ip" / "loncaf.spice").read_text().splitlines()
+    inside, opened, out = False, 0, []
+    for line in lines:
+        words = line.split()
+        if words[:2] == [".subckt", "loncaf"]:
+            if words[4] != "in":
+                raise BenchError("the top's third port is not in")
+            line = " ".join(words[:1] + ["loncaf_open"] + words[2:5] + ["xm"] + words[5:])
+            inside = True
+        elif inside and words and words[0].lower() == ".ends":
+            line = ".ends loncaf_open"
+            inside = False
+        elif inside and words and words[0].lower() == "xota":
+            if words[-1] != "loncaf_ota" or words[3] != "in":
+                raise BenchError(f"the OTA's x- leg is not on in: {line}")
+            words[3] = "xm"
+            line = " ".join(words)
+            opened += 1
+        out.append(line)
+    if opened != 1:
+        raise BenchError(f"found {opened} OTA instances in the top, not one")
+    return "\n".join(out)
+
+
 def bench_loop(env):
     code, params = searched(env)
-    folder = run_deck(env, "loop", deck_text("loop"), params)
+    folder = run_deck(env, "loop", deck_text("loop"), params, open_loop_top())
     freq, traces = rawfile.read(folder / "loop.raw", ["i(vloopback)", "i(vinject)"])
     loop_gain = -traces["i(vloopback)"] / traces["i(vinject)"]
     margin, crossing = response.phase_margin(freq, loop_gain)
     return {"pm_deg": margin, "ugf_mhz": crossing / 1e6,
             "dc_loop_gain_db": 20 * np.log10(np.abs(loop_gain[0])), "code": code}
+
+
+def bench_dc(env):
+    code, params = searched(env)
+    folder = run_deck(env, "dc", deck_text("dc"), params)
+    names = ["i(vinpin)", "i(vrefpin)", "i(v.xadc.vread)", "v(in)", "v(iref)"]
+    sweep, traces = rawfile.read(folder / "dc.raw", names)
+    net_in = traces["i(vinpin)"] - traces["i(vrefpin)"]
+    fit = transfer.fit_line(net_in, traces["i(v.xadc.vread)"])
+    middle = int(np.argmin(np.abs(sweep - 10e-6)))
+    return {
+        "offset_na": fit["offset"] * 1e9,
+        "gain": fit["gain"],
+        "inl_na": fit["inl"] * 1e9,
+        "in_min_v": float(np.min(traces["v(in)"])),
+        "in_max_v": float(np.max(traces["v(in)"])),
+        "in_mid_v": float(traces["v(in)"][middle]),
+        "iref_v": float(traces["v(iref)"][middle]),
+        "iref_ua": float(traces["i(vrefpin)"][middle]) * 1e6,
+        "code": code,
+    }
 
 
 def edge_times(time, traces, vdd):
@@ -190,7 +240,7 @@ def bench_top(env):
 def bench_supply(env):
     code, params = searched(env)
     folder = run_deck(env, "supply", deck_text("supply"), params)
-    time, traces = rawfile.read(folder / "supply.raw", ["i(vdd)", "i(vccd)", "v(pd)", "v(ready)"])
+    time, traces = rawfile.read(folder / "supply.raw", ["i(vdd)", "i(vccd)", "i(vref)", "v(pd)", "v(ready)"])
     pd_fall, ready_rise = edge_times(time, traces, float(env["SIGNOFF_VDD"]))
     asleep = (time > pd_fall - 1.5e-6) & (time < pd_fall - 0.1e-6)
     awake = time > ready_rise + 0.5e-6
@@ -202,10 +252,12 @@ def bench_supply(env):
 
     analog_pd = average(traces["i(vdd)"], asleep)
     logic_pd = average(traces["i(vccd)"], asleep)
+    reference_pd = average(traces["i(vref)"], asleep)
     return {
-        "idd_pd_ua": (analog_pd + logic_pd) * 1e6,
+        "idd_pd_ua": (analog_pd + logic_pd + reference_pd) * 1e6,
         "idd_pd_vdd_ua": analog_pd * 1e6,
         "idd_pd_vccd_ua": logic_pd * 1e6,
+        "idd_pd_vref_ua": reference_pd * 1e6,
         "idd_active_ua": average(traces["i(vdd)"], awake) * 1e6,
         "idd_active_vccd_ua": average(traces["i(vccd)"], awake) * 1e6,
         "code": code,
@@ -256,11 +308,12 @@ def bench_headroom(env):
     code, params = searched(env)
     devices = mosfets(env["SIGNOFF_NETLIST"])
     probes = []
-    cases = [(c, i) for c in sorted({code, 7}) for i in (0, 20)]
-    for index, (case_code, current) in enumerate(cases):
+    cases = headroom_cases(code)
+    for index, (case_code, current, follower) in enumerate(cases):
         for bit in range(3):
             probes.append(f"alterparam trim_b{bit}={(case_code >> bit) & 1}")
         probes.append(f"alterparam iin={current}u")
+        probes.append(f"alterparam iz={follower}u")
         probes.append("reset")
         probes.append("op")
         probes.append(f"echo case {index}")
@@ -271,6 +324,19 @@ def bench_headroom(env):
     folder = run_deck(env, "headroom", text, params)
     log_text = (folder / "headroom.log").read_text()
     return headroom_figures(log_text, devices, cases)
+
+
+def headroom_cases(code):
+    """(code, input uA, uA drawn from z) for codes 0, the searched one and 7.
+
+    Current drawn from z must come out of the follower's z output, so with
+    10 uA in the follower carries the full signal, as it does while C2 takes a
+    full-scale step before the x- leg answers.
+    """
+    cases = []
+    for case_code in sorted({0, code, 7}):
+        cases += [(case_code, 0, 0), (case_code, 20, 0), (case_code, 10, 10), (case_code, 10, -10)]
+    return cases
 
 
 def headroom_figures(log_text, devices, cases):
@@ -288,7 +354,7 @@ def headroom_figures(log_text, devices, cases):
 
     least = None
     ranges = {"in": [], "xdut.z": [], "out": []}
-    for index, (case_code, current) in enumerate(cases):
+    for index, (case_code, current, follower) in enumerate(cases):
         for node in ranges:
             key = (index, f"v({node})")
             if key not in values:
@@ -305,12 +371,14 @@ def headroom_figures(log_text, devices, cases):
                 continue
             margin = abs(vds) - abs(vdsat)
             if least is None or margin < least[0]:
-                least = (margin, f"{block}/{instance}", case_code, current)
+                least = (margin, f"{block}/{instance}", case_code, current, follower)
             if margin < 0.05:
-                log(f"margin {margin * 1e3:.1f} mV: {block}/{instance} at code {case_code}, {current} uA in")
+                log(f"margin {margin * 1e3:.1f} mV: {block}/{instance} at code {case_code}, "
+                    f"{current} uA in, {follower} uA from z")
     if least is None:
         raise BenchError("no device in saturation was found")
-    log(f"least margin {least[0] * 1e3:.1f} mV: {least[1]} at code {least[2]}, {least[3]} uA in")
+    log(f"least margin {least[0] * 1e3:.1f} mV: {least[1]} at code {least[2]}, {least[3]} uA in, "
+        f"{least[4]} uA from z")
     return {
         "margin_mv": least[0] * 1e3,
         "f_min_v": min(ranges["in"]), "f_max_v": max(ranges["in"]),
@@ -322,7 +390,7 @@ def headroom_figures(log_text, devices, cases):
 TONE_START = 6e-6
 TONE_PEAK = 5e-6
 
-BENCHES = {"trim": bench_trim, "noise": bench_noise, "thd": bench_thd, "loop": bench_loop,
+BENCHES = {"trim": bench_trim, "dc": bench_dc, "noise": bench_noise, "thd": bench_thd, "loop": bench_loop,
            "wake": bench_wake, "top": bench_top, "supply": bench_supply, "headroom": bench_headroom}
 
 

@@ -1,9 +1,9 @@
 Loncaf filter loop gain, broken at the x- leg
 * supply and reference
 Vdd vdd 0 {vdd}
-Iref 0 iref dc 10u
-Rref iref 0 10meg
-Cref iref 0 1p
+Vref vref 0 {vdd}
+Vbref vbref 0 {vdd}
+Xref iref vref vbref 0 bench_reference
 
 * static control pins through driver resistance
 Vtrim0 t0 0 {vdd*trim_b0}
@@ -24,18 +24,8 @@ Iin 0 in dc 10u
 Xsrc in quiet sense_mirror
 Vquiet quiet 0 {vquiet}
 
-* macro and ADC input
-* the macro's blocks as in ip/loncaf.spice, with the x- leg broken
-Xbias iref trim0 trim1 trim2 bias_en rep_en ibp_cf ibn_cf isn_ota isp_ota ibp_rep ibn_rep in vrf vrz vdd 0 loncaf_bias
-Xcf in z vrf ibp_cf ibn_cf vdd 0 loncaf_cf
-Xota z vrz xm out isn_ota isp_ota vdd 0 loncaf_ota
-Xcaps in z 0 loncaf_caps
-Xwake in z vrf vrz ibp_rep ibn_rep rep_en clamp vdd 0 loncaf_wake
-Cw_in in 0 60f
-Cw_z z 0 60f
-Cw_out out 0 40f
-Cw_vrf vrf 0 30f
-Cw_vrz vrz 0 30f
+* macro with its x- leg opened, typed out from the top by the bench script
+Xdut vdd 0 in xm out iref trim0 trim1 trim2 bias_en rep_en clamp loncaf_open
 
 * loop break: closed at DC through Lbreak, the x- current returned to AC ground
 * through Cbreak and read by Vloopback; the test current enters f through Vinject
@@ -44,6 +34,8 @@ Cbreak xm cb 1
 Vloopback cb 0 0
 Iinject 0 inj dc 0 ac 1
 Vinject inj in 0
+
+* ADC input
 Xadc out mid 0 adc_model
 Vmid mid 0 {vdd/2}
 

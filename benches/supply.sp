@@ -1,10 +1,10 @@
 Loncaf supply current, powered down then active
-* supplies and reference
+* supplies, and the reference on its own supply vref, which power-down counts too
 Vdd vdd 0 {vdd}
 Vccd vccd 0 {vdd}
-Iref 0 iref dc 10u
-Rref iref 0 10meg
-Cref iref 0 1p
+Vref vref 0 {vdd}
+Vbref vbref 0 {vdd}
+Xref iref vref vbref 0 bench_reference
 
 * static trim pins through driver resistance
 Vtrim0 t0 0 {vdd*trim_b0}
@@ -45,6 +45,6 @@ Vpd pds 0 pwl(0 {vdd} 2.5u {vdd} 2.5002u 0)
 set num_threads=1
 * the cells need a 0.5 ns step at most; with 2 ns the counter skips codes at ss_cold
 tran 0.5n 8u 0 0.5n
-write supply.raw i(vdd) i(vccd) v(pd) v(ready)
+write supply.raw i(vdd) i(vccd) i(vref) v(pd) v(ready)
 .endc
 .end

@@ -1,9 +1,9 @@
 Loncaf THD, 10 uA DC plus 10 uA peak at 100 kHz
 * supply and reference
 Vdd vdd 0 {vdd}
-Iref 0 iref dc 10u
-Rref iref 0 10meg
-Cref iref 0 1p
+Vref vref 0 {vdd}
+Vbref vbref 0 {vdd}
+Xref iref vref vbref 0 bench_reference
 
 * static control pins through driver resistance
 Vtrim0 t0 0 {vdd*trim_b0}

@@ -2,9 +2,9 @@ Loncaf wake-up, 5 uA input step held through power-down
 * supplies and reference
 Vdd vdd 0 {vdd}
 Vccd vccd 0 {vdd}
-Iref 0 iref dc 10u
-Rref iref 0 10meg
-Cref iref 0 1p
+Vref vref 0 {vdd}
+Vbref vbref 0 {vdd}
+Xref iref vref vbref 0 bench_reference
 
 * static trim pins through driver resistance
 Vtrim0 t0 0 {vdd*trim_b0}

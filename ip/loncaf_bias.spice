@@ -30,26 +30,31 @@ XIT2P2 t2 t2_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.2
 XHEADER vdd_mirror en_b vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 
 * reference input, 10 uA
-* the pin is the cascode gate, and XRREF holds XREF at about 0.3 V VDS
-XRREF iref ref_gate vss sky130_fd_pr__res_high_po w=0.35 l=27
-XREFC ref_gate iref ref_mid vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=10 ad=5.8 as=5.8 pd=45.8 ps=45.8
+* A real reference is fed from a supply and keeps pushing in power-down, so the
+* pin is cut off there by a series pmos and the nodes behind it are pulled down.
+* regular Vt and L 0.35 for low leakage with the full supply across it at ff_hot,
+* body on the pin side, since with it on vdd the body effect cost 0.2 V of drop
+XSWREF iref en_b ref_top iref sky130_fd_pr__pfet_01v8 w=24 l=0.35 nf=4 ad=6.96 as=6.96 pd=51.48 ps=51.48
+XREFOFF ref_top en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XREFGOFF ref_gate en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ref_top is the cascode gate, and XRREF holds XREF at about 0.3 V VDS
+XRREF ref_top ref_gate vss sky130_fd_pr__res_high_po w=0.35 l=27
+XREFC ref_gate ref_top ref_mid vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=10 ad=5.8 as=5.8 pd=45.8 ps=45.8
 * 1 uA a finger of 2/8, L 8 against flicker noise in the pedestal copy, wide for a low VDSAT
 XREF ref_mid ref_gate vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 nf=10 ad=5.8 as=5.8 pd=45.8 ps=45.8
-* the bench keeps pushing 10 uA in power-down, so the pin is dumped to vss
-XREFDUMP iref en_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * pedestal sink
 * 1:1 copy of XREF, 2.3 nA rms from 10 kHz to 1 MHz at tt
-XPEDC ped iref ped_mid vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=10 ad=5.8 as=5.8 pd=45.8 ps=45.8
+XPEDC ped ref_top ped_mid vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=10 ad=5.8 as=5.8 pd=45.8 ps=45.8
 XPED ped_mid ref_gate vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 nf=10 ad=5.8 as=5.8 pd=45.8 ps=45.8
 
 * trim stage 0, ratio 9:8
 * same 2 um by 8 um fingers as XREF, switches are minimum size on gate nodes
 * the switched fingers get their own cascode, so the fixed fingers keep their VDS at every code
 XS0A stage0_mid ref_gate vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64
-XS0AC stage1_cas iref stage0_mid vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64
+XS0AC stage1_cas ref_top stage0_mid vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64
 XS0B stage0_sw sw0_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS0BC stage1_cas iref stage0_sw vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS0BC stage1_cas ref_top stage0_sw vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSW0N ref_gate t0 sw0_gate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSW0P ref_gate t0_b sw0_gate vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSW0OFF sw0_gate t0_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

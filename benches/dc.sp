@@ -1,0 +1,39 @@
+Loncaf DC transfer, input swept from 0 to 20 uA
+* supply and reference, the reference read at the pin
+Vdd vdd 0 {vdd}
+Vref vref 0 {vdd}
+Vbref vbref 0 {vdd}
+Xref refsrc vref vbref 0 bench_reference
+Vrefpin refsrc iref 0
+
+* static control pins through driver resistance
+Vtrim0 t0 0 {vdd*trim_b0}
+Rtrim0 t0 trim0 1k
+Vtrim1 t1 0 {vdd*trim_b1}
+Rtrim1 t1 trim1 1k
+Vtrim2 t2 0 {vdd*trim_b2}
+Rtrim2 t2 trim2 1k
+Vbias be 0 {vdd}
+Rbias be bias_en 1k
+Vrep re 0 0
+Rrep re rep_en 1k
+Vclamp cl 0 0
+Rclamp cl clamp 1k
+
+* sense mirror, read at the pin
+Iin 0 src dc 10u
+Xsrc src quiet sense_mirror
+Vquiet quiet 0 {vquiet}
+Vinpin src in 0
+
+* macro and ADC input
+Xdut vdd 0 in out iref trim0 trim1 trim2 bias_en rep_en clamp loncaf
+Xadc out mid 0 adc_model
+Vmid mid 0 {vdd/2}
+
+.control
+set num_threads=1
+dc iin 0 20u 1u
+write dc.raw i(vinpin) i(vrefpin) i(v.xadc.vread) v(in) v(iref)
+.endc
+.end
