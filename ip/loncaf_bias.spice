@@ -38,23 +38,23 @@ XSWREF iref en_b ref_top iref sky130_fd_pr__pfet_01v8 w=24 l=0.35 nf=4 ad=6.96 a
 XREFOFF ref_top en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XREFGOFF ref_gate en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ref_top is the cascode gate, and XRREF holds XREF at about 0.3 V VDS
-XRREF ref_top ref_gate vss sky130_fd_pr__res_high_po w=0.35 l=27
-XREFC ref_gate ref_top ref_mid vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=10 ad=5.8 as=5.8 pd=45.8 ps=45.8
+XRREF ref_top ref_gate vss sky130_fd_pr__res_high_po w=0.35 l=22
+XREFC ref_gate ref_top ref_mid vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=20 ad=11.6 as=11.6 pd=91.6 ps=91.6
 * 1 uA a finger of 2/8, L 8 against flicker noise in the pedestal copy, wide for a low VDSAT
-XREF ref_mid ref_gate vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 nf=10 ad=5.8 as=5.8 pd=45.8 ps=45.8
+XREF ref_mid ref_gate vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=20 ad=11.6 as=11.6 pd=91.6 ps=91.6
 
 * pedestal sink
 * 1:1 copy of XREF, 2.3 nA rms from 10 kHz to 1 MHz at tt
-XPEDC ped ref_top ped_mid vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=10 ad=5.8 as=5.8 pd=45.8 ps=45.8
-XPED ped_mid ref_gate vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 nf=10 ad=5.8 as=5.8 pd=45.8 ps=45.8
+XPEDC ped ref_top ped_mid vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=20 ad=11.6 as=11.6 pd=91.6 ps=91.6
+XPED ped_mid ref_gate vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=20 ad=11.6 as=11.6 pd=91.6 ps=91.6
 
 * trim stage 0, ratio 9:8
 * same 2 um by 8 um fingers as XREF, switches are minimum size on gate nodes
 * the switched fingers get their own cascode, so the fixed fingers keep their VDS at every code
-XS0A stage0_mid ref_gate vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64
-XS0AC stage1_cas ref_top stage0_mid vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64
-XS0B stage0_sw sw0_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS0BC stage1_cas ref_top stage0_sw vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS0A stage0_mid ref_gate vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=16 ad=9.28 as=9.28 pd=73.28 ps=73.28
+XS0AC stage1_cas ref_top stage0_mid vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=16 ad=9.28 as=9.28 pd=73.28 ps=73.28
+XS0B stage0_sw sw0_gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XS0BC stage1_cas ref_top stage0_sw vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 XSW0N ref_gate t0 sw0_gate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSW0P ref_gate t0_b sw0_gate vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSW0OFF sw0_gate t0_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -114,18 +114,18 @@ XOVRZ out_vrz pmaster_gate vdd_mirror vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=2 n
 XOVRZC vrz_raw pmaster_cas out_vrz vdd sky130_fd_pr__pfet_01v8_lvt w=224 l=0.5 nf=28 ad=64.96 as=64.96 pd=464.24 ps=464.24
 
 * nmos master, 2 uA at code 3 in 4 fingers
-XNM nmaster_mid nmaster_gate vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
-XNMC nmaster_gate nmaster_cas nmaster_mid vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
-XRNM nmaster_cas nmaster_gate vss sky130_fd_pr__res_high_po w=0.35 l=90
+XNM nmaster_mid nmaster_gate vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+XNMC nmaster_gate nmaster_cas nmaster_mid vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+XRNM nmaster_cas nmaster_gate vss sky130_fd_pr__res_high_po w=0.35 l=112
 XNMOFF nmaster_gate en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * sunk lines, 0.5 uA a finger
-XOBNCF out_bncf nmaster_gate vss vss sky130_fd_pr__nfet_01v8 w=14 l=2 nf=7 ad=4.06 as=4.06 pd=32.06 ps=32.06
-XOBNCFC ibn_cf nmaster_cas out_bncf vss sky130_fd_pr__nfet_01v8 w=14 l=1 nf=7 ad=4.06 as=4.06 pd=32.06 ps=32.06
-XOSPOTA out_spota nmaster_gate vss vss sky130_fd_pr__nfet_01v8 w=26 l=2 nf=13 ad=7.54 as=7.54 pd=59.54 ps=59.54
-XOSPOTAC isp_ota nmaster_cas out_spota vss sky130_fd_pr__nfet_01v8 w=26 l=1 nf=13 ad=7.54 as=7.54 pd=59.54 ps=59.54
-XOBNREP out_bnrep rep_ngate vss vss sky130_fd_pr__nfet_01v8 w=14 l=2 nf=7 ad=4.06 as=4.06 pd=32.06 ps=32.06
-XOBNREPC ibn_rep nmaster_cas out_bnrep vss sky130_fd_pr__nfet_01v8 w=14 l=1 nf=7 ad=4.06 as=4.06 pd=32.06 ps=32.06
+XOBNCF out_bncf nmaster_gate vss vss sky130_fd_pr__nfet_01v8 w=28 l=2 nf=7 ad=8.12 as=8.12 pd=60.06 ps=60.06
+XOBNCFC ibn_cf nmaster_cas out_bncf vss sky130_fd_pr__nfet_01v8 w=28 l=1 nf=7 ad=8.12 as=8.12 pd=60.06 ps=60.06
+XOSPOTA out_spota nmaster_gate vss vss sky130_fd_pr__nfet_01v8 w=52 l=2 nf=13 ad=15.08 as=15.08 pd=111.5 ps=111.5
+XOSPOTAC isp_ota nmaster_cas out_spota vss sky130_fd_pr__nfet_01v8 w=52 l=1 nf=13 ad=15.08 as=15.08 pd=111.5 ps=111.5
+XOBNREP out_bnrep rep_ngate vss vss sky130_fd_pr__nfet_01v8 w=28 l=2 nf=7 ad=8.12 as=8.12 pd=60.06 ps=60.06
+XOBNREPC ibn_rep nmaster_cas out_bnrep vss sky130_fd_pr__nfet_01v8 w=28 l=1 nf=7 ad=8.12 as=8.12 pd=60.06 ps=60.06
 
 * replica line gates
 * We turn the replica lines off while rep_en is low and pull their pins to the rails. A live but
