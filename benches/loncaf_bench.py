@@ -44,6 +44,26 @@ def trim_params(code, quiet=QUIET_LEVEL):
     return f".param {bits} vquiet={quiet:.6g}"
 
 
+BLOCKS = ("loncaf_bias", "loncaf_cf", "loncaf_ota", "loncaf_caps", "loncaf_wake")
+
+
+def subckt_names(path):
+    return {line.split()[1].lower() for line in Path(path).read_text().splitlines()
+            if line.lower().startswith(".subckt") and len(line.split()) > 1}
+
+
+def schematic_includes(env):
+    """Schematics of the blocks that the configuration leaves out of its netlist.
+
+    The drawn-core configuration lists only the drawn blocks, so the bias bank
+    and the wake-up network come from their own schematics there.
+    """
+    missing = [block for block in BLOCKS if block not in subckt_names(env["SIGNOFF_NETLIST"])]
+    if missing:
+        log(f"schematics from ip/: {', '.join(missing)}")
+    return [f".include {ROOT / 'ip' / (block + '.spice')}" for block in missing]
+
+
 def run_deck(env, name, body, params="", netlist=""):
     """Writes and runs one ngspice deck in the run folder; returns the folder."""
     folder = Path(env["SIGNOFF_DIR"])
@@ -53,6 +73,7 @@ def run_deck(env, name, body, params="", netlist=""):
         title,
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
+        *schematic_includes(env),
         f".include {ROOT / 'ip' / 'loncaf.spice'}",
         f".include {ROOT / 'benches' / 'fixture.spice'}",
         netlist,
