@@ -285,13 +285,13 @@ def bench_supply(env):
     }
 
 
-def mosfets(netlist_path):
-    """Full ngspice names of every kit MOSFET inside the macro, with its block and instance."""
+def kit_mosfets(text):
+    """{subckt: [(instance, nets, model)]} of the kit MOSFETs in a netlist's text."""
     import re
 
     blocks = {}
     current = None
-    for line in Path(netlist_path).read_text().splitlines():
+    for line in text.splitlines():
         words = line.split()
         if not words:
             continue
@@ -301,16 +301,41 @@ def mosfets(netlist_path):
         elif words[0].lower().startswith(".ends"):
             current = None
         elif current and words[0].lower().startswith("x"):
-            model = next((w for w in words[1:] if re.match(r"sky130_fd_pr__[np]fet_", w)), None)
-            if model:
-                blocks[current].append((words[0].lower(), model.lower()))
+            position = next((i for i, w in enumerate(words) if re.match(r"sky130_fd_pr__[np]fet_", w)), None)
+            if position:
+                nets = [w.lower() for w in words[1:position]]
+                blocks[current].append((words[0].lower(), nets, words[position].lower()))
+    return blocks
+
+
+def schematic_role(device, schematic):
+    """Name in the schematic of an extracted device, matched by its model, gate and channel nets."""
+    _, nets, model = device
+    for name, sch_nets, sch_model in schematic:
+        if sch_model == model and sch_nets[1] == nets[1] and {sch_nets[0], sch_nets[2]} == {nets[0], nets[2]}:
+            return name
+    raise BenchError(f"extracted device {device[0]} ({' '.join(nets)} {model}) matches no schematic device")
+
+
+def mosfets(netlist_path):
+    """Every kit MOSFET inside the macro: (block, schematic name, full ngspice name).
+
+    An extracted block numbers its devices afresh, so each one takes the name of
+    the schematic device whose nets it has, and the rules below still apply.
+    """
+    blocks = kit_mosfets(Path(netlist_path).read_text())
     instances = {"loncaf_bias": "xbias", "loncaf_cf": "xcf", "loncaf_ota": "xota", "loncaf_wake": "xwake"}
     devices = []
     for block, instance in instances.items():
         if block not in blocks:
-            raise BenchError(f"block {block} is not in the netlist")
-        for name, model in blocks[block]:
-            devices.append((block, name, f"m.xdut.{instance}.{name}.m{model}"))
+            path = ROOT / "ip" / f"{block}.spice"
+            blocks.update({block: kit_mosfets(path.read_text())[block]})
+        schematic = kit_mosfets((ROOT / "ip" / f"{block}.spice").read_text())[block]
+        names = {name for name, _, _ in schematic}
+        for device in blocks[block]:
+            name, _, model = device
+            role = name if name in names else schematic_role(device, schematic)
+            devices.append((block, role, f"m.xdut.{instance}.{name}.m{model}"))
     return devices
 
 
