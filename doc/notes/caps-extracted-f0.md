@@ -28,6 +28,6 @@ The extracted array adds 3063 fF of wiring capacitance (`signoff run build/work/
 
 C1 and C2 grow by about 4.1% and 4.9% together, so f0 falls by about half their sum and Q by half their difference. The routing of f itself adds about 70 fF, or 0.3% on f0.
 
-## What is open
+## Decision
 
-The trim absorbs the shift at these three corners, but the extracted netlist now carries C1 and C2 about 4% higher than silicon will, and every extracted bench inherits that. The kit's generator can draw the top-plate contact over part of the plate (`ccov`), and Magic then counts less overlap (19.5 fF a unit at `ccov 50`, 9.3 fF at `ccov 20`, single-unit extraction), but the array keeps the full contact of the kit's default until that trade-off is decided.
+The array keeps the full top-plate contact of the kit's default. The trim absorbs the shift at every corner, and an extracted netlist that carries C1 and C2 about 4% high is the conservative side for f0, because it makes the search pick a code one step higher than silicon would need at most. A smaller `ccov` would cut the counted overlap (19.5 fF a unit at `ccov 50`, 9.3 fF at `ccov 20`, single-unit extraction), but no row needs it.
