@@ -92,3 +92,75 @@ plan added cases S1 and S2. No limit was eased for any of them.
        from the fall of ``pd``, and the output must stay within 1% of its
        final value after ``ready``.
      - ``wake`` rows ``wake`` and ``ready_valid``
+
+A review of the landed circuit, before the core was drawn, added cases T1 to
+T7. Their figures were measured on the schematic outside CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 30 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T1
+     - ``make`` on a fresh clone stops in the ``top`` bench with no scipy,
+       because only ``.ci/run`` made ``build/venv``.
+     - blocks set-up
+     - The Makefile makes ``build/venv`` from ``requirements.txt`` and runs
+       every Python step and command bench from it. ``.ci/run`` is a thin
+       call of ``make test``.
+     - ``.ci/run`` on a clean clone with an empty HOME
+   * - T2
+     - A DC sweep of ``in`` gives +196 nA of output offset at tt (+226 nA
+       at ss_hot), about 100 nA of it from the bench reference's 10 Mohm.
+     - blocks datasheet offset
+     - Offset is fitted against the currents read at the ``in`` and
+       ``iref`` pins. The follower's z-output balance is the remaining
+       cause (``doc/notes/cf-offset.md``).
+     - ``dc`` row ``dc_offset`` at every corner
+   * - T3
+     - Over 20 mismatch samples at tt the offset spreads with a sigma of
+       420 nA and the gain with 0.9%.
+     - blocks datasheet offset
+     - The OTA's leg mirrors and the follower's output mirrors are sized
+       for matching within the headroom and the 8 MHz pole
+       (``doc/notes/ota-offset-mismatch.md``).
+     - ``dc`` row ``dc_offset_mismatch``, 20 samples at tt
+   * - T4
+     - XREFDUMP sinks the whole reference in power-down, so a reference fed
+       from a supply draws about 10 uA there, and the benches' ideal
+       ``Iref`` to ground could not show it.
+     - blocks power-down limit
+     - A series pfet cuts ``iref`` off at the pin in power-down, with the
+       gates behind it pulled down. The benches feed ``iref`` from a pmos
+       source on its own supply, which ``idd_pd_ua`` counts and the wake
+       bench starts from its cut-off state.
+     - ``supply`` and ``wake`` at every corner
+   * - T5
+     - Headroom was checked only at the searched code and code 7 with no
+       signal in the follower, while code 0 is reachable and a full-scale
+       step puts 10 uA through ``f``.
+     - blocks headroom row
+     - The bench runs codes 0, 7 and the searched one, with 0 and 20 uA
+       in and with 10 uA drawn into or out of ``z``. The bias master, the
+       follower's output mirrors and the OTA's stack are sized for it.
+     - ``headroom`` at every corner
+   * - T6
+     - Every bench returns the sense mirror's 1 Mohm to the rest level of
+       ``in`` that it found, so the source's DC error is zero by
+       construction, while that level moves with corner and code.
+     - datasheet
+     - The benches keep the return for the filter rows, and the README
+       gives the level of ``in`` over corners and codes with the error of
+       a source returned to one level.
+     - ``trim`` prints the level at codes 0 and 7
+   * - T7
+     - ``benches/loop.sp`` restated the top's instances and left out eight
+       of its wire loads.
+     - risks loop row
+     - The loop bench types its open-loop top from ``ip/loncaf.spice``,
+       so the loop measured is the top's with every load.
+     - ``loop`` at every corner
