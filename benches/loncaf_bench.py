@@ -333,7 +333,10 @@ def mosfets(netlist_path):
         schematic = kit_mosfets((ROOT / "ip" / f"{block}.spice").read_text())[block]
         names = {name for name, _, _ in schematic}
         for device in blocks[block]:
-            name, _, model = device
+            name, nets, model = device
+            # drawn dummies, drain and source on one net, carry no current
+            if nets[0] == nets[2] and name not in names:
+                continue
             role = name if name in names else schematic_role(device, schematic)
             devices.append((block, role, f"m.xdut.{instance}.{name}.m{model}"))
     return devices
