@@ -13,20 +13,27 @@ Xcaps in z vss loncaf_caps
 * precharge
 Xwake in z vrf vrz ibp_rep ibn_rep rep_en clamp vdd vss loncaf_wake
 
-* estimated wire loads until the core is drawn
-Cw_in in vss 60f
-Cw_z z vss 60f
-Cw_out out vss 40f
-Cw_vrf vrf vss 30f
-Cw_vrz vrz vss 30f
-Cw_ibp_cf ibp_cf vss 20f
-Cw_ibn_cf ibn_cf vss 20f
-Cw_isn isn_ota vss 20f
-Cw_isp isp_ota vss 20f
-Cw_ibp_rep ibp_rep vss 20f
-Cw_ibn_rep ibn_rep vss 20f
-Cw_iref iref vss 20f
-Cw_bias_en bias_en vss 10f
-Cw_rep_en rep_en vss 10f
-Cw_clamp clamp vss 10f
+* Wire loads between blocks, estimated from a floorplan with the capacitor
+* array on the left, the follower and the OTA in a column to its right with
+* their left-edge ports on one channel, and the bias bank and the wake-up
+* network beyond them. Lengths of metal2 at 0.08 fF/um. The wiring inside the
+* drawn blocks comes with their extraction.
+* f runs from the array's left spine under the array to the channel (about
+* 500 um). z, vrf and vrz are about 250 um, the follower's bias lines and the
+* sequencer's lines 200 um, the OTA's and the replicas' bias lines and out 150 um.
+Cw_in in vss 40f
+Cw_z z vss 20f
+Cw_out out vss 12f
+Cw_vrf vrf vss 20f
+Cw_vrz vrz vss 20f
+Cw_ibp_cf ibp_cf vss 16f
+Cw_ibn_cf ibn_cf vss 16f
+Cw_isn isn_ota vss 12f
+Cw_isp isp_ota vss 12f
+Cw_ibp_rep ibp_rep vss 12f
+Cw_ibn_rep ibn_rep vss 12f
+Cw_iref iref vss 10f
+Cw_bias_en bias_en vss 16f
+Cw_rep_en rep_en vss 16f
+Cw_clamp clamp vss 16f
 .ends loncaf
