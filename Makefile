@@ -71,8 +71,8 @@ signoff: rtl generated layout venv
 test: unit signoff
 
 # one-off runs at the range crossings, outside CI; results go to doc/crossings.md
-crossings: rtl venv
-	for bench in trim headroom thd wake; do $(SIGNOFF) sim benches/crossings.toml $$bench --samples 0; done
+crossings: rtl layout venv
+	$(SIGNOFF) sim benches/crossings.toml trim headroom thd wake --samples 0
 
 clean:
 	rm -rf build
