@@ -79,7 +79,8 @@ XSW1OFF sw1_gate t1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 * 49 fingers of 1/2 in, 52 or 83 out, 4 uA at code 3
 XN2 stage2_mid stage2_gate vss vss sky130_fd_pr__nfet_01v8 w=49 l=2 nf=49 ad=14.21 as=14.21 pd=126.42 ps=126.42
 XN2C stage2_gate stage2_cas stage2_mid vss sky130_fd_pr__nfet_01v8 w=49 l=1 nf=49 ad=14.21 as=14.21 pd=126.42 ps=126.42
-XRN2 stage2_cas stage2_gate vss sky130_fd_pr__res_high_po w=0.35 l=53
+* its drop sets XN2 and XS2A above vdsat, long enough for low passives at ss and 100 C on code 0
+XRN2 stage2_cas stage2_gate vss sky130_fd_pr__res_high_po w=0.35 l=63
 XN2OFF stage2_gate en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS2A stage2_out stage2_gate vss vss sky130_fd_pr__nfet_01v8 w=52 l=2 nf=52 ad=15.08 as=15.08 pd=134.16 ps=134.16
 XS2AC pmaster_cas stage2_cas stage2_out vss sky130_fd_pr__nfet_01v8 w=52 l=1 nf=52 ad=15.08 as=15.08 pd=134.16 ps=134.16
