@@ -18,7 +18,7 @@ XMPS and XMNS sit with the diodes they copy (rows B and A) and not with the outp
 
 The first drawing failed DRC in both decks: 8 hits of KLayout's m2.2 and 16 of Magic's met2.2 at the left dummy of rows A and C. The dummy's guard-ring rise and its drain rise land 0.57 um apart on the same vdd track, and the 0.44 um via pads left a 0.13 um notch beside the 0.3 um track. Both pads are now joined in met1 and met2.
 
-LVS matched on the first run. Because a pocket that is missing would also match (the source would quietly join the substrate), the extracted netlist was checked: XM2 has its body on `shift_n`, XM3 and XM4 on `f` and XM1 on `shift_p`.
+LVS matched on the first run, and the extracted netlist has XM2's body on `shift_n`, XM3's and XM4's on `f` and XM1's on `shift_p`. A pocket left out does not pass here: with XM3 drawn without its deep n-well, LVS reports `f` and `vss` shorted through the substrate, because the block has its own substrate taps on `vss`. That slip is the drawn core's planted fault (`tests/faults/cf_pocket_missing.patch`).
 
 ## Extracted figures
 
@@ -26,4 +26,4 @@ The block measures 11,186 um2 in LVS and carries 716 fF of wiring capacitance in
 
 In the whole-circuit `trim` bench with the follower and the capacitor array extracted and the OTA as schematic, f0 moves by -0.1 to -0.2% and Q by +0.4 to +0.6% against the same run with the follower as schematic (code 3 at tt: 0.9623 against 0.9639 MHz, Q 0.750 against 0.746). At tt the search then picks code 4 (1.0374 MHz) over code 3 (0.9623 MHz), because the two lie within 0.3 kHz of the same distance from 1 MHz.
 
-The `headroom` bench does not run on this extraction yet. It names every extracted device after the schematic device with the same nets, and it stops at the first dummy, which has none.
+The `headroom` bench first stopped on this extraction, because it names every extracted device after the schematic device with the same nets and the dummies have none. It now leaves out devices whose drain and source share one net.
