@@ -32,15 +32,15 @@ A 3-bit trim scales I_B and I_S together, which moves f0 and leaves Q alone.
 
 ## Blocks
 
-| Block | File | Function |
-|---|---|---|
-| `loncaf_bias` | `ip/loncaf_bias.spice` | cascoded mirror bank from the 10 uA reference, 3-bit f0 trim of I_B and I_S, 10 uA pedestal sink, filtered references `vrf` and `vrz`, power-down |
-| `loncaf_cf` | `ip/loncaf_cf.spice` | class-AB translinear current follower, Rf set by I_B, low-voltage cascode output to `z` |
-| `loncaf_ota` | `ip/loncaf_ota.spice` | lvt differential pair with tail I_S and cascoded multi-output mirrors, legs `xm` (to `f`) and `xp` (to `out`) |
-| `loncaf_caps` | `ip/loncaf_caps.spice` | C1 and C2 as arrays of equal cap_mim_m3_1 units (typed out by `scripts/caps_netlist.py`) |
-| `loncaf_wake` | `ip/loncaf_wake.spice` | replicas of the follower loop and lvt clamps that precharge C1 and C2 at wake-up |
-| `loncaf` | `ip/loncaf.spice` | analog top, with estimated wire loads |
-| `loncaf_seq` | `rtl/loncaf_seq.sv` | wake-up sequencer on its own supply `vccd`, clock gated while `pd` is high |
+| Block | Schematic | Layout | Function |
+|---|---|---|---|
+| `loncaf_bias` | `ip/loncaf_bias.spice` | not drawn | cascoded mirror bank from the 10 uA reference, 3-bit f0 trim of I_B and I_S, 10 uA pedestal sink, filtered references `vrf` and `vrz`, reference cut off in power-down |
+| `loncaf_cf` | `ip/loncaf_cf.spice` | `layout/loncaf_cf.tcl` | class-AB translinear current follower, Rf set by I_B, low-voltage cascode output to `z` |
+| `loncaf_ota` | `ip/loncaf_ota.spice` | `layout/loncaf_ota.tcl` | lvt differential pair with tail I_S and cascoded multi-output mirrors, legs `xm` (to `f`) and `xp` (to `out`) |
+| `loncaf_caps` | `ip/loncaf_caps.spice` | `layout/loncaf_caps.tcl` | C1 and C2 as one array of equal cap_mim_m3_1 units (netlist typed out by `scripts/caps_netlist.py`) |
+| `loncaf_wake` | `ip/loncaf_wake.spice` | not drawn | replicas of the follower loop and lvt clamps that precharge C1 and C2 at wake-up |
+| `loncaf` | `ip/loncaf.spice` | not drawn | analog top, with estimated wire loads on the nets between blocks |
+| `loncaf_seq` | `rtl/loncaf_seq.sv` | not placed | wake-up sequencer on its own supply `vccd`, clock gated while `pd` is high |
 
 ## Design notes
 
@@ -65,6 +65,44 @@ A few choices differ from the first plan, each for a reason met in simulation
 - The sequencer gates its own clock with `pd`, so its flops draw nothing in
   power-down. It raises `ready` 19 cycles (1.9 us) after releasing the clamps,
   which lets the release transient settle first.
+- The reference is cut off at `iref` by a series pfet in power-down, so a
+  reference fed from a supply draws nothing there.
+- The follower's two I_B/2 copies, which should cancel at `z`, see the same
+  kind of VDS error because the nmos-side copy has a regular-Vt cascode. This
+  took the output offset at tt from about 100 nA to about -15 nA
+  (`doc/notes/cf-offset.md`).
+- The OTA's leg mirrors are sized for matching as far as the mirror pole lets
+  Q stay under 0.85 at ff (`doc/notes/ota-offset-mismatch.md`).
+
+## Layout
+
+The follower, the OTA and the capacitor array are drawn, each by one short
+Magic Tcl script under `layout/` that places the PDK's generated devices and
+draws its own wires in metal1 and metal2 (metal3 and metal4 in the array).
+`make` builds them into `build/layout/`. The matched groups (the follower's
+translinear quad, source pair and output mirrors, the OTA's input pair, leg
+mirrors and tail copies) are interdigitated or common-centroid with dummies at
+their ends, and C1 is spread point-symmetrically among the C2 units inside a
+ring of dummy units. The source-tied lvt nfets sit in isolated p-wells in deep
+n-well, and the source-tied pfets each in their own n-well.
+
+| Block | Area from LVS, um2 | Wiring capacitance from extraction, fF |
+|---|---|---|
+| `loncaf_cf` | 11,186 | 716 |
+| `loncaf_ota` | 18,446 | 1,548 |
+| `loncaf_caps` | 52,667 | 3,063 |
+| drawn core, sum of the blocks | 82,299 | |
+
+Both DRC decks are clean and LVS matches for each block
+(`signoff run signoff/loncaf_core.toml`). The array's extracted capacitance
+includes about 36 fF a unit that Magic counts between the top-plate contact and
+the bottom plate (`doc/notes/caps-extracted-f0.md`), so the extracted C1 and C2
+are about 4% high. The layout plots are drawn with
+`$PYTHON_EXE scripts/layout_png.py GDS PNG`.
+
+| `loncaf_cf` | `loncaf_ota` | `loncaf_caps` |
+|---|---|---|
+| ![follower](doc/img/loncaf_cf_layout.png) | ![OTA](doc/img/loncaf_ota_layout.png) | ![capacitor array](doc/img/loncaf_caps_layout.png) |
 
 ## Ports
 
@@ -79,6 +117,26 @@ A few choices differ from the first plan, each for a reason met in simulation
 | `bias_en`, `rep_en`, `clamp` | internal | from `loncaf_seq` to the analog top |
 | `clk`, `rst_n`, `pd` | in | sequencer clock (10 MHz), reset, power-down request |
 | `ready` | out | output valid |
+
+### Pin levels
+
+`in` is the follower's low-impedance node, held near `vrf` by the loop, so its
+DC level is the macro's and moves with corner and trim code. The `trim` bench
+prints it at rest on codes 0 and 7, and the `dc` bench prints the level of
+`iref` (runs of the CI run named under Results, core extracted).
+
+| Pin | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| `in` at rest, code 0, V | 0.69 | 0.81 | 0.65 | 0.65 | 0.49 |
+| `in` at rest, code 7, V | 0.76 | 0.87 | 0.73 | 0.72 | 0.58 |
+| `iref` at 10 uA, V | 0.97 | 1.04 | 0.91 | 1.00 | 0.84 |
+
+The level of `in` spans 0.49 to 0.87 V. The testbenches return the sense
+mirror's 1 Mohm to the level that their own search finds, so its DC error is
+zero there. A source of 1 Mohm returned to one fixed level would see up to
+0.38 uA of error over corners and codes (0.19 uA if returned to the middle of
+the span). The error falls in proportion as the source's output resistance
+rises.
 
 ## Results
 
@@ -118,13 +176,18 @@ built yet, and their rows stand in `signoff/pending`.
 ## Building and checking
 
 Required tools: ngspice (with d_cosim and Icarus' `ivlng`), Icarus Verilog,
-Yosys with `read_slang`, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the
-project's sign-off command. Python packages (numpy, scipy, pytest, spicelib,
-matplotlib) come from PyPI through `requirements.txt`; `.ci/run` installs them
-in `build/venv`.
+Yosys with `read_slang`, Magic, Netgen and KLayout, the sky130A PDK under
+`$PDK_ROOT`, and `signoff`, the project's sign-off command. Python packages
+(numpy, scipy, pytest, spicelib, matplotlib) come from PyPI through
+`requirements.txt`, and the Makefile installs them in its own `build/venv`.
 
-    make          # builds the sequencer and its cell netlist, checks generated netlists, runs the top bench at tt
+    make          # Python environment, sequencer and its cell netlist, generated netlists checked, layouts, top bench at tt
     make test     # unit tests, then `signoff run` on every configuration in signoff/, then prints signoff/pending
+
+`signoff/loncaf.toml` holds every row of the specification and simulates the
+drawn blocks extracted. `signoff/loncaf_core.toml` checks the drawn core alone:
+DRC in both decks, LVS and extraction of each block, and f0 after trim with the
+core extracted.
 
 Only a `SIGNOFF PASS` verdict is signed off. `SIGNOFF OPEN` means that
 everything that failed is on the pending list.
