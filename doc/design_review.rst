@@ -118,16 +118,20 @@ T7. Their figures were measured on the schematic outside CI.
        at ss_hot), about 100 nA of it from the bench reference's 10 Mohm.
      - blocks datasheet offset
      - Offset is fitted against the currents read at the ``in`` and
-       ``iref`` pins. The follower's z-output balance is the remaining
-       cause (``doc/notes/cf-offset.md``).
+       ``iref`` pins. The rest came from the follower's two I_B/2 copies,
+       which saw different VDS errors; the nmos-side copy now has a
+       regular-Vt cascode (``doc/notes/cf-offset.md``). The CI run gives -46
+       to +32 nA over the corners, extracted.
      - ``dc`` row ``dc_offset`` at every corner
    * - T3
      - Over 20 mismatch samples at tt the offset spreads with a sigma of
        420 nA and the gain with 0.9%.
      - blocks datasheet offset
-     - The OTA's leg mirrors and the follower's output mirrors are sized
-       for matching within the headroom and the 8 MHz pole
-       (``doc/notes/ota-offset-mismatch.md``).
+     - The OTA's leg mirrors and the follower's I_B/2 copies are sized for
+       matching as far as the mirror pole lets Q stay under 0.85 at ff
+       (``doc/notes/ota-offset-mismatch.md``, ``doc/notes/cf-offset.md``).
+       The CI run gives a sigma of 421 nA, extracted, so the row stays in
+       ``signoff/pending`` with its best figure after three attempts.
      - ``dc`` row ``dc_offset_mismatch``, 20 samples at tt
    * - T4
      - XREFDUMP sinks the whole reference in power-down, so a reference fed
@@ -146,7 +150,8 @@ T7. Their figures were measured on the schematic outside CI.
      - blocks headroom row
      - The bench runs codes 0, 7 and the searched one, with 0 and 20 uA
        in and with 10 uA drawn into or out of ``z``. The bias master, the
-       follower's output mirrors and the OTA's stack are sized for it.
+       follower's output mirrors and cascode replicas and the OTA's nmos
+       stack are sized for it. The CI run gives at least 53.8 mV, extracted.
      - ``headroom`` at every corner
    * - T6
      - Every bench returns the sense mirror's 1 Mohm to the rest level of
