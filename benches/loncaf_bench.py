@@ -327,12 +327,9 @@ def mosfets(netlist_path):
     instances = {"loncaf_bias": "xbias", "loncaf_cf": "xcf", "loncaf_ota": "xota", "loncaf_wake": "xwake"}
     devices = []
     for block, instance in instances.items():
-        if block not in blocks:
-            path = ROOT / "ip" / f"{block}.spice"
-            blocks.update({block: kit_mosfets(path.read_text())[block]})
         schematic = kit_mosfets((ROOT / "ip" / f"{block}.spice").read_text())[block]
         names = {name for name, _, _ in schematic}
-        for device in blocks[block]:
+        for device in blocks.get(block, schematic):
             name, nets, model = device
             # drawn dummies, drain and source on one net, carry no current
             if nets[0] == nets[2] and name not in names:

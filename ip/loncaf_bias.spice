@@ -40,16 +40,17 @@ XREFGOFF ref_gate en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29
 * ref_top is the cascode gate, and XRREF holds XREF at about 0.3 V VDS
 XRREF ref_top ref_gate vss sky130_fd_pr__res_high_po w=0.35 l=22
 XREFC ref_gate ref_top ref_mid vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=20 ad=11.6 as=11.6 pd=91.6 ps=91.6
-* 1 uA a finger of 2/8, L 8 against flicker noise in the pedestal copy, wide for a low VDSAT
+* 0.5 uA a finger of 2/4, for a low VDSAT under the pedestal cascode at code 0;
+* the gate area of the old 2/8 fingers is kept against flicker noise in the pedestal copy
 XREF ref_mid ref_gate vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=20 ad=11.6 as=11.6 pd=91.6 ps=91.6
 
 * pedestal sink
-* 1:1 copy of XREF, 2.3 nA rms from 10 kHz to 1 MHz at tt
+* 1:1 copy of XREF, so its noise reaches the input one to one
 XPEDC ped ref_top ped_mid vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=20 ad=11.6 as=11.6 pd=91.6 ps=91.6
 XPED ped_mid ref_gate vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=20 ad=11.6 as=11.6 pd=91.6 ps=91.6
 
 * trim stage 0, ratio 9:8
-* same 2 um by 8 um fingers as XREF, switches are minimum size on gate nodes
+* same 2 um by 4 um fingers as XREF, switches are minimum size on gate nodes
 * the switched fingers get their own cascode, so the fixed fingers keep their VDS at every code
 XS0A stage0_mid ref_gate vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=16 ad=9.28 as=9.28 pd=73.28 ps=73.28
 XS0AC stage1_cas ref_top stage0_mid vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=16 ad=9.28 as=9.28 pd=73.28 ps=73.28
