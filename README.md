@@ -69,8 +69,9 @@ A few choices differ from the first plan, each for a reason met in simulation
   reference fed from a supply draws nothing there.
 - The follower's two I_B/2 copies, which should cancel at `z`, see the same
   kind of VDS error because the nmos-side copy has a regular-Vt cascode. This
-  took the output offset at tt from about 100 nA to about -15 nA
-  (`doc/notes/cf-offset.md`).
+  took the output offset at tt from about 100 nA (`dc` bench on the landed
+  schematic) to -15 nA (`dc` bench of the CI run below, extracted), see
+  `doc/notes/cf-offset.md`.
 - The OTA's leg mirrors are sized for matching as far as the mirror pole lets
   Q stay under 0.85 at ff (`doc/notes/ota-offset-mismatch.md`).
 
@@ -94,9 +95,9 @@ n-well, and the source-tied pfets each in their own n-well.
 | drawn core, sum of the blocks | 82,299 | |
 
 Both DRC decks are clean and LVS matches for each block
-(`signoff run signoff/loncaf_core.toml`). The array's extracted capacitance
+(`signoff run signoff/loncaf_core.toml` in the CI run named under Results). The array's extracted capacitance
 includes about 36 fF a unit that Magic counts between the top-plate contact and
-the bottom plate (`doc/notes/caps-extracted-f0.md`), so the extracted C1 and C2
+the bottom plate (one unit extracted alone, `doc/notes/caps-extracted-f0.md`), so the extracted C1 and C2
 are about 4% high. The layout plots are drawn with
 `$PYTHON_EXE scripts/layout_png.py GDS PNG`.
 

@@ -20,6 +20,6 @@ The nmos cascode bias first scaled too hard with the trim and squeezed XMNCI on 
 
 The `headroom` bench later gained code 0 and cases with 10 uA drawn from or pushed into z, so that the follower carries the full signal. On the landed netlist (schematic) XMPO then fell to -23 mV at ff_hot and 2 mV at tt, code 0 with 10 uA drawn from z, and XMNO to 32 to 48 mV the other way. Both replicas set the cascode levels mostly with a resistor, so `fold_p` and `fold_n` followed I_B down on code 0, while the 12 uA in the busy mirror needs the same VDSAT on every code. M4 and XMPCO (38 and 71 mV on code 7) left no room to raise the levels for all codes.
 
-Both replicas now run at 16 to 24 times the density of the input cascode they copy (XMPR 1/2, XMNR 1/6) over much shorter resistors (XRP 50 um, XRN 5 um). Most of each level is then a VGS difference, which grows more slowly with I_B, so it rises on code 0 and falls on code 7. XMNI and XMNO went from 16/2 to 32/2 for a lower VDSAT at 12 uA, and every follower device is now at least 53 mV past VDSAT in every case at all five corners (run `headroom`, schematic, least XMNO at ff_cold on code 0). The misses left in that run are the OTA's.
+Both replicas now run at 16 to 24 times the density of the input cascode they copy (XMPR 1/2, XMNR 1/6) over much shorter resistors (XRP 50 um, XRN 5 um). Most of each level is then a VGS difference, which grows more slowly with I_B, so it rises on code 0 and falls on code 7. XMNI and XMNO went from 16/2 to 32/2 for a lower VDSAT at 12 uA, and every follower device is now at least 53 mV past VDSAT in every case at all five corners (run `headroom`, schematic, least XMNO at ff_cold on code 0). The misses left in that run were the OTA's, mended since (ota-xm-headroom.md).
 
 The first figures in this note are schematic, from the block bench `cf` (`signoff sim benches/blocks/loncaf_cf.toml cf`). Those of the last section are from the whole-circuit `headroom` bench.

@@ -17,7 +17,7 @@ With the follower extracted, the same bench gives -13, -43, -1, -12 and +35 nA. 
 
 ## Mismatch
 
-With 20 samples at tt the `dc` bench gives an offset sigma of 565 nA (schematic, with the OTA as landed) and 620 nA with the follower extracted, where every unit draws its own mismatch. Either way the OTA still sets most of it. The follower's own share was found from 40-seed runs of each matched pair alone at its tt operating current, with the mismatch models on:
+With 20 samples at tt the `dc` bench gives an offset sigma of 565 nA (schematic, with the OTA as landed) and 620 nA with the follower extracted, where every unit draws its own mismatch. Either way the OTA still sets most of it. The follower's own share was found from 40-seed runs of each matched pair alone at its tt operating current, with the mismatch models on (schematic, one-off ngspice runs outside CI):
 
 | Pair | Current | Sigma of the copy | Share at z |
 |---|---|---|---|
