@@ -14,7 +14,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := loncaf_caps loncaf_ota loncaf_cf
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: all venv rtl generated layout top-tt unit signoff test crossings clean
+.PHONY: all venv rtl generated layout top-tt unit signoff test crossings drift clean
 
 all: rtl generated layout top-tt
 
@@ -73,6 +73,11 @@ test: unit signoff
 # one-off runs at the range crossings, outside CI; results go to doc/crossings.md
 crossings: rtl layout venv
 	$(SIGNOFF) sim benches/crossings.toml trim headroom thd wake --samples 0
+
+# f0 over 0 to 100 C at the code chosen at 27 C, outside CI; results go to doc/drift.md
+drift: rtl layout venv
+	$(SIGNOFF) sim benches/drift.toml trim --samples 0 --out build/runs/drift
+	$(PYTHON) scripts/drift_table.py build/runs/drift
 
 clean:
 	rm -rf build

@@ -133,6 +133,7 @@ def searched(env):
 
 def bench_trim(env):
     code, fits = trim_search(env)
+    every_code = {f"f0_code{c}_mhz": fits[c]["f0"] / 1e6 for c in CODES}
     return {
         "f0_mhz": fits[code]["f0"] / 1e6,
         "q": fits[code]["q"],
@@ -143,6 +144,7 @@ def bench_trim(env):
         "in_rest_v": fits[code]["rest"],
         "in_rest_code0_v": fits[0]["rest"],
         "in_rest_code7_v": fits[7]["rest"],
+        **every_code,
     }
 
 
