@@ -154,7 +154,13 @@ def bench_noise(env):
     code, params = searched(env)
     folder = run_deck(env, "noise", deck_text("noise"), params)
     freq, traces = rawfile.read(folder / "noise.raw", ["inoise_spectrum"])
-    return {"in_rms_na": noise.integrate_rms(freq, traces["inoise_spectrum"], 1e4, 1e6) * 1e9, "code": code}
+    # the reference's noise reaches out as its transfer to out over that of in
+    freq_ac, from_in = rawfile.read(folder / "from_in.raw", ["i(v.xadc.vread)"])
+    _, from_iref = rawfile.read(folder / "from_iref.raw", ["i(v.xadc.vread)"])
+    ratio = np.abs(from_iref["i(v.xadc.vread)"] / from_in["i(v.xadc.vread)"])
+    return {"in_rms_na": noise.integrate_rms(freq, traces["inoise_spectrum"], 1e4, 1e6) * 1e9, "code": code,
+            "iref_to_in_10k": float(np.interp(4.0, np.log10(freq_ac), ratio)),
+            "iref_to_in_1m": float(np.interp(6.0, np.log10(freq_ac), ratio))}
 
 
 def bench_thd(env):

@@ -21,6 +21,8 @@ Rclamp cl clamp 1k
 
 * sense mirror at mid-scale
 Iin 0 in dc 10u ac 1
+* small signal on the reference, for its transfer to out
+Irefac 0 iref dc 0 ac 0
 Xsrc in quiet sense_mirror
 Vquiet quiet 0 {vquiet}
 
@@ -35,5 +37,11 @@ set num_threads=1
 noise v(out) iin dec 40 1k 10meg
 setplot noise1
 write noise.raw inoise_spectrum onoise_spectrum
+ac dec 10 10k 1meg
+write from_in.raw i(v.xadc.vread)
+alter @iin[acmag]=0
+alter @irefac[acmag]=1
+ac dec 10 10k 1meg
+write from_iref.raw i(v.xadc.vread)
 .endc
 .end

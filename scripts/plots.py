@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""Draws the README's plots from the raw files of a signoff run (build/signoff/loncaf)."""
+"""Draws the README's and the datasheet's plots from the raw files of a signoff run.
+
+Usage: plots.py [RUN_FOLDER], by default build/signoff/loncaf of the checkout.
+"""
 import sys
 from pathlib import Path
 
@@ -15,6 +18,7 @@ sys.path.insert(0, str(ROOT))
 from meas import rawfile, response  # noqa: E402
 
 RUN = ROOT / "build" / "signoff" / "loncaf" / "spec"
+LABEL = "core extracted, signoff run"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 OUT = ROOT / "doc" / "img"
 
@@ -38,7 +42,7 @@ def response_plot():
     axis.set_ylim(-60, 5)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("out / in (dB)")
-    axis.set_title("Trimmed current response, schematic, signoff run")
+    axis.set_title(f"Trimmed current response, {LABEL}", fontsize=9)
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=7)
     fig.tight_layout()
@@ -53,7 +57,7 @@ def wake_plot():
         axes[1].plot(time * 1e6, traces["v(ready)"], linewidth=1)
     axes[0].set_ylim(-4, 10)
     axes[0].set_ylabel("out (uA)")
-    axes[0].set_title("Wake-up with 15 uA in (pd falls at 1.5 us), schematic, signoff run")
+    axes[0].set_title(f"Wake-up with 15 uA in (pd falls at 1.5 us), {LABEL}", fontsize=9)
     axes[0].legend(fontsize=7, ncol=5)
     axes[1].set_ylabel("ready (V)")
     axes[1].set_xlabel("time (us)")
@@ -63,7 +67,44 @@ def wake_plot():
     fig.savefig(OUT / "wake.png", dpi=90)
 
 
+def codes_plot():
+    fig, axis = plt.subplots(figsize=(6, 3.6))
+    for code in range(8):
+        freq, traces = rawfile.read(RUN / "trim" / "tt" / f"trim_{code}.raw", ["i(v.xadc.vread)"])
+        fit = response.fit_lowpass(freq, traces["i(v.xadc.vread)"])
+        gain = np.abs(traces["i(v.xadc.vread)"])
+        axis.semilogx(freq, 20 * np.log10(gain), linewidth=1, label=f"code {code}, f0 {fit['f0'] / 1e6:.3f} MHz")
+    axis.set_xlim(1e5, 1e7)
+    axis.set_ylim(-30, 5)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("out / in (dB)")
+    axis.set_title(f"Current response at every trim code, tt, {LABEL}", fontsize=9)
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=7, ncol=2)
+    fig.tight_layout()
+    fig.savefig(OUT / "codes.png", dpi=90)
+
+
+def noise_plot():
+    fig, axis = plt.subplots(figsize=(6, 3.4))
+    for corner in CORNERS:
+        freq, traces = rawfile.read(RUN / "noise" / corner / "noise.raw", ["inoise_spectrum"])
+        axis.loglog(freq, traces["inoise_spectrum"] * 1e12, linewidth=1, label=corner)
+    axis.axvspan(1e4, 1e6, color="0.92", zorder=0)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("input noise (pA/rtHz)")
+    axis.set_title(f"Input-referred noise, 10 kHz to 1 MHz shaded, {LABEL}", fontsize=9)
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(OUT / "noise.png", dpi=90)
+
+
 if __name__ == "__main__":
+    if len(sys.argv) > 1:
+        RUN = Path(sys.argv[1]) / "spec"
     OUT.mkdir(parents=True, exist_ok=True)
     response_plot()
+    codes_plot()
+    noise_plot()
     wake_plot()
