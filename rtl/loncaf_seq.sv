@@ -3,7 +3,7 @@
 // with both capacitors clamped. When pd falls the request is synchronised,
 // bias_en and rep_en rise, and after PRECHARGE_CYCLES the clamps release, the
 // replica turns off one cycle later, and ready rises SETTLE_CYCLES after the
-// release.
+// release decision, which reaches the clamp output one cycle late.
 `timescale 1ns / 1ps
 
 module loncaf_seq #(
