@@ -13,10 +13,11 @@ HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := loncaf_caps loncaf_ota loncaf_cf
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+OSDI := build/model/loncaf.osdi
 
-.PHONY: all venv rtl generated layout top-tt unit signoff test crossings drift clean
+.PHONY: all venv rtl generated layout model top-tt unit signoff test crossings drift model-records plots clean
 
-all: rtl generated layout top-tt
+all: rtl generated layout model top-tt
 
 # Python steps and the command benches run from the project's own environment
 venv: $(VENV)/.done
@@ -39,6 +40,13 @@ $(SEQ_CELLS): rtl/loncaf_seq.sv scripts/seq_synth.ys scripts/seq_cells.py $(VENV
 	TMPDIR=/tmp yosys -q -s scripts/seq_synth.ys -l build/generated/seq_synth.log
 	$(PYTHON) scripts/seq_cells.py build/generated/loncaf_seq.json $(HD)/spice/sky130_fd_sc_hd.spice $@
 
+# Verilog-A model, compiled for ngspice
+model: $(OSDI)
+
+$(OSDI): model/loncaf.va
+	mkdir -p $(@D)
+	openvaf $< -o $@
+
 # drawn blocks, each from its own Magic script, run in build/layout
 layout: $(LAYOUTS)
 
@@ -54,13 +62,13 @@ generated: venv
 	$(PYTHON) scripts/caps_netlist.py build/generated/loncaf_caps.spice
 	diff -u ip/loncaf_caps.spice build/generated/loncaf_caps.spice
 
-top-tt: rtl venv
+top-tt: rtl model venv
 	$(SIGNOFF) sim signoff/loncaf.toml top --corner tt
 
 unit: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl generated layout venv
+signoff: rtl generated layout model venv
 	@status=0; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config || status=1; \
@@ -73,6 +81,16 @@ test: unit signoff
 # one-off runs at the range crossings, outside CI; results go to doc/crossings.md
 crossings: rtl layout venv
 	$(SIGNOFF) sim benches/crossings.toml trim headroom thd wake --samples 0
+
+# records made with the model at tt, outside CI; results go to doc/model-records.md
+model-records: rtl layout model venv
+	rm -rf build/records/model
+	$(SIGNOFF) sim signoff/loncaf.toml model thd noise --corner tt -j 3 --out build/records/model
+	$(PYTHON) scripts/model_records.py build/records/model tt
+
+# the README's and the datasheet's curves, from the last `make test`
+plots: venv
+	$(PYTHON) scripts/plots.py build/signoff/loncaf
 
 # f0 over 0 to 100 C at the code chosen at 27 C, outside CI; results go to doc/drift.md
 drift: rtl layout venv

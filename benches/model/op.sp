@@ -1,0 +1,42 @@
+Loncaf model bench, rest levels and input-referred noise of the transistors
+* supply and reference
+Vdd vdd 0 {vdd}
+Vref vref 0 {vdd}
+Vbref vbref 0 {vdd}
+Xref iref vref vbref 0 bench_reference
+
+* static control pins through driver resistance
+Vtrim0 t0 0 {vdd*trim_b0}
+Rtrim0 t0 trim0 1k
+Vtrim1 t1 0 {vdd*trim_b1}
+Rtrim1 t1 trim1 1k
+Vtrim2 t2 0 {vdd*trim_b2}
+Rtrim2 t2 trim2 1k
+Vbias be 0 {vdd}
+Rbias be bias_en 1k
+Vrep re 0 0
+Rrep re rep_en 1k
+Vclamp cl 0 0
+Rclamp cl clamp 1k
+
+* sense mirror at mid-scale
+Iin 0 in dc 10u ac 1
+Xsrc in quiet sense_mirror
+Vquiet quiet 0 {vquiet}
+
+* macro and ADC input
+Xdut vdd 0 in out iref trim0 trim1 trim2 bias_en rep_en clamp loncaf
+Xadc out mid 0 adc_model
+Vmid mid 0 {vdd/2}
+
+.options sparse
+.control
+set num_threads=1
+op
+echo rest
+print v(in) v(xdut.z) v(out) i(v.xadc.vread)
+noise v(out) iin dec 20 1k 10meg
+setplot noise1
+write op_noise.raw inoise_spectrum
+.endc
+.end
