@@ -38,15 +38,19 @@ def response_plot():
         gain = np.abs(traces["i(v.xadc.vread)"])
         fit = response.fit_lowpass(freq, traces["i(v.xadc.vread)"])
         axis.semilogx(freq, 20 * np.log10(gain), label=f"{corner}, code {code}, f0 {fit['f0'] / 1e6:.3f} MHz")
-    axis.set_xlim(1e4, 1e8)
-    axis.set_ylim(-60, 5)
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("out / in (dB)")
-    axis.set_title(f"Trimmed current response, {LABEL}", fontsize=9)
-    axis.grid(True, which="both", alpha=0.3)
-    axis.legend(fontsize=7)
+    response_axes(axis, (1e4, 1e8), (-60, 5), f"Trimmed current response, {LABEL}", 1)
     fig.tight_layout()
     fig.savefig(OUT / "response.png", dpi=90)
+
+
+def response_axes(axis, xlim, ylim, title, columns):
+    axis.set_xlim(*xlim)
+    axis.set_ylim(*ylim)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("out / in (dB)")
+    axis.set_title(title, fontsize=9)
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=7, ncol=columns)
 
 
 def wake_plot():
@@ -74,13 +78,7 @@ def codes_plot():
         fit = response.fit_lowpass(freq, traces["i(v.xadc.vread)"])
         gain = np.abs(traces["i(v.xadc.vread)"])
         axis.semilogx(freq, 20 * np.log10(gain), linewidth=1, label=f"code {code}, f0 {fit['f0'] / 1e6:.3f} MHz")
-    axis.set_xlim(1e5, 1e7)
-    axis.set_ylim(-30, 5)
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("out / in (dB)")
-    axis.set_title(f"Current response at every trim code, tt, {LABEL}", fontsize=9)
-    axis.grid(True, which="both", alpha=0.3)
-    axis.legend(fontsize=7, ncol=2)
+    response_axes(axis, (1e5, 1e7), (-30, 5), f"Current response at every trim code, tt, {LABEL}", 2)
     fig.tight_layout()
     fig.savefig(OUT / "codes.png", dpi=90)
 

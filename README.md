@@ -40,7 +40,15 @@ A 3-bit trim scales I_B and I_S together, which moves f0 and leaves Q alone.
 | `loncaf_caps` | `ip/loncaf_caps.spice` | `layout/loncaf_caps.tcl` | C1 and C2 as one array of equal cap_mim_m3_1 units (netlist typed out by `scripts/caps_netlist.py`) |
 | `loncaf_wake` | `ip/loncaf_wake.spice` | not drawn | replicas of the follower loop and lvt clamps that precharge C1 and C2 at wake-up |
 | `loncaf` | `ip/loncaf.spice` | not drawn | analog top, with estimated wire loads on the nets between blocks |
-| `loncaf_seq` | `rtl/loncaf_seq.sv` | not placed | wake-up sequencer on its own supply `vccd`, clock gated while `pd` is high |
+| `loncaf_seq` | `rtl/loncaf_seq.sv` | routed by the stock OpenROAD flow (`flow/`) | wake-up sequencer on its own supply `vccd`, clock gated while `pd` is high |
+
+`model/loncaf.va` is a Verilog-A model of the macro (the core as node
+equations, with a tanh law for the OTA, a pole for each mirror, input-referred
+white and flicker noise and a smooth enable). The `model` bench takes its
+parameters from block runs at each corner and compares its f0 with the
+transistors. `doc/model-records.md` holds the records made with it (THD over
+level and frequency, noise to 10 MHz, step response). The datasheet for
+integrators is `doc/datasheet.md`.
 
 ## Design notes
 
@@ -141,14 +149,14 @@ rises.
 
 ## Results
 
-The per-corner columns come from the CI run of 2026-12-25 (`.ci/run` on a
-clean clone, `signoff run signoff/loncaf.toml`) and are **extracted**: the
+The per-corner columns come from the last CI run of 2026-12-25 (`.ci/run` on
+a clean clone, `signoff run signoff/loncaf.toml`) and are **extracted**: the
 follower, the OTA and the capacitor array are simulated from their layouts,
 and the bias bank, the wake-up network and the wires between blocks are
 schematic with estimated loads. The last column gives the range over the five
 corners of the same benches on the **schematic** of every block
 (`signoff sim signoff/loncaf.toml BENCH --schematic`, run the same day on the
-same sources). Each bench first finds its own trim code. Mismatch figures are
+same circuits). Each bench first finds its own trim code. Mismatch figures are
 20 fixed-seed samples at tt.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Schematic, over the corners |
@@ -173,6 +181,7 @@ same sources). Each bench first finds its own trim code. Mismatch figures are
 | level of in at rest, code 0, V |  | 0.69 | 0.81 | 0.65 | 0.65 | 0.49 | 0.49 to 0.81 |
 | level of in at rest, code 7, V |  | 0.76 | 0.87 | 0.73 | 0.72 | 0.58 | 0.58 to 0.87 |
 | level of iref, V |  | 0.97 | 1.04 | 0.91 | 1.00 | 0.84 | 0.84 to 1.04 |
+| model f0 against the transistors, % | 3 | 0.51 | 0.16 | 0.27 | 0.26 | 0.38 | not run |
 
 The drawn core alone (`signoff run signoff/loncaf_core.toml`, same CI run)
 gives f0 after trim of 0.966 to 1.020 MHz over the five corners, with DRC clean
@@ -187,10 +196,16 @@ stands in `signoff/pending` with its best figure, because the lvt pmos copies
 in the OTA's legs set most of it and larger ones lower the mirror pole until Q
 passes 0.85 at ff (`doc/notes/ota-offset-mismatch.md`).
 
+The model row compares the Verilog-A model, with its parameters from block
+runs of the extracted core at the same corner and code, against the
+transistors. The sequencer's self-checking bench and reset test in Icarus give
+0 failures and 0 unknown outputs, and the stock OpenROAD flow routes it with no
+violation and leaves 76.9 ns of setup and 0.65 ns of hold slack at the slow
+corner, and 79.0 ns and 0.17 ns at the fast corner (same CI run, `logic` and
+`flow` benches). All four planted faults are caught.
+
 The stretch rows are missed at some corners (noise 13.2 nA at ss_hot, THD
-0.48% at ff_cold), and they gate nothing. The Verilog-A model, the logic bench
-and the sequencer's flow are not built yet, and their rows stand in
-`signoff/pending`.
+0.48% at ff_cold), and they gate nothing.
 
 ![Trimmed response](doc/img/response.png)
 ![Wake-up](doc/img/wake.png)
@@ -198,12 +213,13 @@ and the sequencer's flow are not built yet, and their rows stand in
 ## Building and checking
 
 Required tools: ngspice (with d_cosim and Icarus' `ivlng`), Icarus Verilog,
-Yosys with `read_slang`, Magic, Netgen and KLayout, the sky130A PDK under
-`$PDK_ROOT`, and `signoff`, the project's sign-off command. Python packages
-(numpy, scipy, pytest, spicelib, matplotlib) come from PyPI through
-`requirements.txt`, and the Makefile installs them in its own `build/venv`.
+Yosys with `read_slang`, OpenVAF, Magic, Netgen, KLayout, OpenROAD with its
+flow scripts in `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT`, and
+`signoff`, the project's sign-off command. Python packages (numpy, scipy,
+pytest, spicelib, matplotlib) come from PyPI through `requirements.txt`, and
+the Makefile installs them in its own `build/venv`.
 
-    make          # Python environment, sequencer and its cell netlist, generated netlists checked, layouts, top bench at tt
+    make          # Python environment, sequencer and its cell netlist, generated netlists checked, layouts, model, top bench at tt
     make test     # unit tests, then `signoff run` on every configuration in signoff/, then prints signoff/pending
 
 `signoff/loncaf.toml` holds every row of the specification and simulates the
@@ -215,6 +231,26 @@ Only a `SIGNOFF PASS` verdict is signed off. `SIGNOFF OPEN` means that
 everything that failed is on the pending list.
 
 Each bench finds its own trim code first (the code whose fitted f0 is nearest
-1 MHz), so every bench is a command bench run by `benches/loncaf_bench.py`
-around a plain ngspice deck in `benches/`. Block testbenches used while
-designing are in `benches/blocks/` and are not part of CI.
+1 MHz), so every analog bench is a command bench run by
+`benches/loncaf_bench.py` (or `benches/model_bench.py` for the model) around
+plain ngspice decks in `benches/`. The sequencer's self-checking bench and
+reset test are in `benches/logic/`, run by `benches/logic_bench.py`, and
+`flow/run.py` runs the stock OpenROAD flow on it and times the routed block at
+the slow and fast corners apart. Block testbenches used while designing are in
+`benches/blocks/` and are not part of CI.
+
+The planted faults, each caught in CI by the row it names:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `tests/faults/ota_inputs_swapped.patch` | the OTA's inputs swapped in the top | `function_tt` |
+| `tests/faults/vrz_filter_cap_raw.patch` | the vrz filter capacitor on the raw side of its resistor | `model_f0` |
+| `tests/faults/cf_pocket_missing.patch` | one follower nfet drawn without its deep n-well | `lvs` (`signoff/loncaf_core.toml`) |
+| `tests/faults/seq_release_count.patch` | the clamp release compared with the settling count | `logic_bench` |
+
+Runs outside CI, each recorded under `doc/`:
+
+    make crossings       # the other crossings of supply, temperature and passives (doc/crossings.md)
+    make drift           # f0 over 0 to 100 C at the code chosen at 27 C (doc/drift.md)
+    make model-records   # THD, noise to 10 MHz and step response of the model (doc/model-records.md)
+    make plots           # the curves in doc/img from the last `make test`

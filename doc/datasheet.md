@@ -1,0 +1,368 @@
+# Loncaf datasheet
+
+Loncaf is a SKY130 analog hard macro that low-pass filters a processor's
+load-current telemetry. A sense mirror pushes 0 to 20 uA into `in`, and `out`
+returns a second-order Butterworth low-pass copy of it at 1 MHz, as a current of
+plus or minus 10 uA around zero into the ADC's input resistor. The macro has a
+power-down state and wakes up under its own sequencer, which raises `ready` once
+the output is valid.
+
+The filter is one MO-CCCFTA with two grounded MIM capacitors. The input enters
+the follower's low-impedance node `f` (the pin `in`), where C1 sits, and a 10 uA
+pedestal copied from `iref` is sunk there, so the core works on plus or minus
+10 uA. The follower copies the current to `z`, where C2 integrates it, and the
+OTA senses `z` and drives one leg back into `f` and a matched leg into `out`:
+
+    I_out / I_in = gm / (Rf C1 C2 s^2 + C2 s + gm),   w0 = sqrt(gm / (Rf C1 C2)),   Q = sqrt(Rf gm C1 / C2)
+
+Rf of the follower is set by its bias I_B and gm of the OTA by its tail I_S. A
+3-bit trim scales both together, which moves f0 by about 8.6% a code and leaves
+Q alone.
+
+```
+               +-------------------------- loncaf (vdd) ---------------------------+
+ sense  in     |  f                         z                                      |
+ mirror --->---+--+--> loncaf_cf (Rf) ---->-+--> loncaf_ota (gm) --- xp ---------->-+--- out ---> ADC input
+ 0-20 uA       |  |                         |     vrz    |                         |
+               | C1  <------------- xm ------------------+                         |
+               |  |  10 uA pedestal        C2                                      |
+ iref  ------->+  loncaf_bias: I_B, I_S, vrf, vrz, pedestal, trim                  |
+ trim0..2 ---->+  loncaf_wake: replicas and clamps on f and z                      |
+               +----------------------------^--------------------------------------+
+                                            | bias_en, rep_en, clamp
+ clk, rst_n, pd ----> loncaf_seq (vccd) ----+----> ready
+```
+
+## Pins
+
+| Pin | Direction | Level | Description |
+|---|---|---|---|
+| `vdd` | supply | 1.62 to 1.98 V | analog supply |
+| `vss` | supply | 0 V | analog and logic ground |
+| `vccd` | supply | as `vdd` | sequencer supply |
+| `in` | current in | 0.49 to 0.87 V, see below | sense current, 0 to 20 uA, into the macro |
+| `out` | current out | 0.58 to 1.17 V | low-pass current, plus or minus 10 uA around zero, into a resistor to mid-rail |
+| `iref` | current in | 0.84 to 1.04 V | 10 uA reference, sunk by the macro |
+| `trim0`, `trim1`, `trim2` | in, static | CMOS levels on `vdd` | f0 trim code, `trim0` is the LSB |
+| `clk` | in | CMOS levels on `vccd` | sequencer clock, 10 MHz |
+| `rst_n` | in | CMOS levels on `vccd` | asynchronous reset, active low |
+| `pd` | in | CMOS levels on `vccd` | power-down request, asynchronous, active high |
+| `ready` | out | CMOS levels on `vccd` | output valid |
+
+`bias_en`, `rep_en` and `clamp` run between the sequencer and the analog top
+inside the macro.
+
+## Operating conditions
+
+| Condition | Min | Typ | Max |
+|---|---|---|---|
+| `vdd`, V | 1.62 | 1.8 | 1.98 |
+| Junction temperature, C | 0 | 27 | 100 |
+| Input current into `in`, uA | 0 | 10 | 20 |
+| Reference current into `iref`, uA |  | 10 |  |
+| Source resistance at `in`, Mohm | 1 |  |  |
+| Source capacitance at `in`, pF |  | 2 |  |
+| Load at `out` | 20 kohm to mid-rail with 1 pF (the ADC model) |  |  |
+| `clk` frequency, MHz | 9 | 10 | 11 |
+
+The specification's corners pair slow transistors with 1.62 V and high
+resistors and capacitors, and fast transistors with 1.98 V and low ones, each
+at 0 and 100 C. The other crossings of the ranges were run once and hold every
+limit (`doc/crossings.md`).
+
+## Characteristics
+
+Each figure is the least and greatest over the five corners (tt, ss_cold,
+ss_hot, ff_cold, ff_hot), with the value at tt as typical. Every bench first
+finds its own trim code, the one whose fitted f0 is nearest 1 MHz. Figures
+tagged **extracted** come from the CI run named at the end, with the follower,
+the OTA and the capacitor array simulated from their layouts and the bias bank,
+the wake-up network and the wires between blocks as schematics with estimated
+loads. Figures tagged **model** come from the Verilog-A model with its
+parameters from block runs at the same corner.
+
+| Figure | Min | Typ | Max | Limit | Source |
+|---|---|---|---|---|---|
+| f0 after trim, MHz | 0.966 | 0.966 | 1.020 | 0.95 to 1.05 | extracted, `trim` |
+| Q | 0.719 | 0.776 | 0.822 | 0.6 to 0.85 | extracted, `trim` |
+| f0 before trim (code 3), MHz | 0.766 | 0.966 | 1.165 |  | extracted, `trim` |
+| f0 step between adjacent codes, % | 8.52 | 8.66 | 8.84 |  | extracted, `trim` |
+| DC current gain, 0 to 20 uA | 0.9985 | 0.9990 | 0.9992 |  | extracted, `dc` |
+| Passband gain at 100 kHz, whole circuit after wake-up | 0.999 | 1.001 | 1.002 | 0.95 to 1.05 | extracted, `top` |
+| Output offset, nA | -46 | -15 | 32 |  | extracted, `dc` |
+| Input-referred noise, 10 kHz to 1 MHz, nA rms | 9.3 | 10.5 | 13.2 | 20 | extracted, `noise` |
+| THD at 100 kHz, 10 uA DC plus 10 uA peak, % | 0.11 | 0.28 | 0.48 | 1 | extracted, `thd` |
+| Loop phase margin, degrees | 59.3 | 61.3 | 64.1 | 45 | extracted, `loop` |
+| Least saturation margin of any device, mV | 53.8 | 58.1 | 64.4 | 50 | extracted, `headroom` |
+| Active supply current on `vdd`, uA | 154 | 190 | 292 | 360 at tt | extracted, `supply` |
+| Active current on `vccd` (10 MHz clock), uA | 1.6 | 1.9 | 2.3 |  | extracted, `supply` |
+| Power-down current, `vdd`, `vccd` and reference, uA | 0.029 | 0.032 | 0.242 | 1 | extracted, `supply` |
+| Wake-up, fall of `pd` to `ready` with the output within 1%, us | 4.20 | 4.20 | 4.20 | 5 | extracted, `wake` |
+| Output within 1% of final, from the fall of `pd`, us | 3.28 | 3.49 | 3.93 |  | extracted, `wake` |
+| Largest output error after `ready`, % of final | 0.03 | 0.12 | 0.15 | 1 | extracted, `wake` |
+| Model f0 against the transistors, % | 0.16 | 0.51 | 0.51 | 3 | model against extracted, `model` |
+| Sequencer bench failures, unknown outputs after reset |  | 0, 0 |  | 0, 0 | Icarus, `logic` |
+
+### Offset and gain under mismatch
+
+The trim sets only f0, so the output offset and the gain error are not
+trimmed. The `dc` bench fits a line to the output over 0 to 20 uA in, with the
+offset at zero net input (the current into `in` less the current into `iref`,
+both read at the pins). Over 20 fixed-seed mismatch samples at tt, with the core
+extracted (CI run):
+
+| Figure | Mean | Sigma | Least | Greatest |
+|---|---|---|---|---|
+| Output offset, nA | -248 | 421 | -1150 | +496 |
+| DC gain | 1.003 | 0.0063 | 0.994 | 1.020 |
+
+The offset sigma is 2.1% of the 20 uA full scale, against the project's own
+goal of 1% (200 nA), which is not met. Most of it comes from the lvt pfet
+copies in the OTA's output legs, which cannot grow without lowering the mirror
+pole until Q passes 0.85 at the fast corners. A system that needs better
+should calibrate the offset at zero input.
+
+## Trim
+
+The code is a 3-bit number on `trim2..trim0`, static while the macro runs. Each
+code scales I_B and I_S together by a fixed ratio (9:8 for `trim0`, 19:15 for
+`trim1`, 83:52 for `trim2`, close to 1.125, 1.125^2 and 1.125^4), so f0 rises
+by 8.5 to 8.8% a code and Q does not move. f0 at every code and corner, core
+extracted (CI run, `trim` bench):
+
+| Code | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| 0 | 0.758 | 0.680 | 0.603 | 0.910 | 0.793 |
+| 1 | 0.823 | 0.738 | 0.654 | **0.990** | 0.862 |
+| 2 | 0.893 | 0.801 | 0.709 | 1.075 | 0.935 |
+| 3 | **0.966** | 0.866 | 0.766 | 1.165 | **1.012** |
+| 4 | 1.042 | 0.934 | 0.826 | 1.254 | 1.091 |
+| 5 | 1.122 | **1.004** | 0.888 | 1.353 | 1.175 |
+| 6 | 1.206 | 1.078 | 0.954 | 1.457 | 1.264 |
+| 7 | 1.293 | 1.151 | **1.020** | 1.564 | 1.355 |
+
+The bold entry is the code nearest 1 MHz, which the benches choose. To pick a
+code, measure f0 at one code (or the corner frequency of the step response),
+and step by ln(1 MHz / f0) / ln(1.086) codes. With steps of at most 8.8% the
+chosen code leaves f0 within 4.4% of 1 MHz.
+
+### Drift after a trim at one temperature
+
+f0 falls by about 0.12% per degree at a fixed code, so the code must follow the
+temperature. At the code chosen at 27 C, `make drift` (outside CI, core
+extracted, `doc/drift.md`) gives:
+
+| Process | Code at 27 C | f0 at 0 C, MHz | at 27 C | at 50 C | at 75 C | at 100 C | Within 0.95 to 1.05 MHz |
+|---|---|---|---|---|---|---|---|
+| ss | 5 | 1.004 | 0.970 | 0.943 | 0.915 | 0.888 | 0 to 44 C |
+| tt | 3 | 1.004 | 0.966 | 0.937 | 0.908 | 0.879 | 0 to 40 C |
+| ff | 2 | 1.075 | 1.033 | 1.000 | 0.967 | 0.935 | 16 to 88 C |
+
+A part trimmed once at 27 C therefore stays inside the 5% window over only
+about 40 to 70 degrees, and at 100 C it sits 6.5 to 12% low. The SoC must set
+the code for the operating temperature, for example from its temperature sensor
+with one step of code for each 70 degrees or so (the codes that the search
+chooses at 0, 50 and 100 C are in `doc/drift.md`). Alternatively, a reference
+current that rises with temperature cancels the drift: f0 moves as about
+I^0.61 to I^0.68 with the bias current, so a reference with a temperature
+coefficient of about +1900 ppm/C (a little over half of a PTAT current's
++3300 ppm/C at 27 C) holds f0 at one code. The pedestal copies the same
+reference, so such a reference also moves the output's zero by about 19 nA per
+degree (1.9 uA over 0 to 100 C), which a DC-coupled system must then
+calibrate.
+
+![f0 at the code chosen at 27 C](img/drift.png)
+
+## Power-down and wake-up
+
+While `pd` is high, the sequencer holds every flop in reset and stops its own
+clock. `bias_en` and `rep_en` are low and `clamp` is high, so the bias bank and
+the core are off and both capacitor nodes are shorted to the replica outputs,
+which are pulled to `vss`. The sense current flows to `vss` through the clamp
+on `f`. `out` carries no current.
+
+When `pd` falls, the request passes a two-flop synchroniser. The sequencer then
+raises `bias_en` and `rep_en`, and the replica precharges C1 and C2 to their
+operating levels through the closed clamps for 22 cycles. It then releases the
+clamps, turns the replica off one cycle later, and raises `ready` 18 cycles
+after the release. A rise of `pd` or a fall of `rst_n` at any time returns every
+output to the power-down state at once.
+
+```
+ clk     _|~|_|~|_|~|_|~|_ ... _|~|_|~|_|~|_ ... _|~|_|~|_
+ pd      ~~~~\_________________________________________________
+ bias_en ________/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+ rep_en  ________/~~~~~~~~~~~~~~~~~~~~~~~~~~~~\________________
+ clamp   ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\__________________
+ ready   ____________________________________________/~~~~~~~~~
+ out     zero ... |  not valid (bias starting)      | settling | valid
+         |<- 2 -->|<-------- 22 cycles -------->|<-- 18 -->|
+         0       0.2 us                        2.4 us     4.2 us
+```
+
+The times are those of the `wake` bench, whose `pd` falls with a clock edge, so
+the first edge counts. A `pd` that falls between edges adds up to one cycle.
+`out` is not valid during the precharge: as the bias bank and the OTA come up
+it swings by more than full scale for a few hundred nanoseconds and then rests
+at a level set by the clamped core, not by the input. After the release it
+enters its 1% band 3.28 to 3.93 us after the fall of `pd` and moves by at most
+0.15% after `ready` (extracted CI run). The system must ignore `out` until
+`ready` is high.
+
+The counts are parameters of the RTL (PRECHARGE_CYCLES 22, SETTLE_CYCLES 19),
+so every time scales with the clock period. The clock must lie between 9 and
+11 MHz. At 11 MHz the 22 cycles of precharge last 2.0 us, against the 1.72 us
+that C2 needs at ss_cold (block bench `wake`, schematic), and the 18 cycles
+before `ready` last 1.64 us, against the 1.53 us that the output takes to
+settle after the release at ff_hot (extracted CI run). At 9 MHz the wake-up
+takes 4.8 us with a `pd` that falls between edges, against the 5 us limit. These
+bounds are worked from the counts and the 10 MHz runs. Only 10 MHz was
+simulated with the transistors.
+
+![Wake-up](img/wake.png)
+
+## What the macro asks of its neighbours
+
+### The sense mirror at `in`
+
+`in` is the follower's low-impedance node, held near `vrf` by the loop, so its
+DC level belongs to the macro and moves with corner and code (CI run, `trim`
+bench, core extracted):
+
+| Level of `in` at rest, V | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| code 0 | 0.69 | 0.81 | 0.65 | 0.65 | 0.49 |
+| code 7 | 0.76 | 0.87 | 0.73 | 0.72 | 0.58 |
+
+The sense mirror must hold its current with `in` anywhere from 0.49 to
+0.87 V. Its finite output resistance R_s makes an
+error of (V_in - V_0) / R_s, where V_0 is the level at which the mirror's
+current is specified. For R_s of 1 Mohm with V_0 in the middle of the span
+(0.68 V), the error is at most 0.19 uA (1% of full scale), and it falls in
+proportion as R_s rises. Within one part the level moves by under 1 mV over the
+0 to 20 uA range (`dc` bench), so the error is an offset and not a gain error.
+The 2 pF of the source adds to C1 and is part of the trimmed f0.
+
+### The reference at `iref`
+
+`iref` takes 10 uA at 0.84 to 1.04 V (`dc` bench). The bias currents, and
+with them f0, follow the reference as about I^0.65, and the 10 uA pedestal at
+`in` copies it one to one. The `noise` bench measures the reference's transfer
+to the output against that of `in`: 1.00 at 10 kHz and 1.11 at 1 MHz (tt). A
+reference's noise therefore adds to the input-referred noise almost as it is.
+The macro's own noise is at most 13.2 nA rms from 10 kHz to 1 MHz (ss_hot), so
+to keep the total under 20 nA the reference may carry at most 15 nA rms in that
+band, about 15 pA/rtHz if its noise is white. The bench's reference is a pfet
+mirror whose own noise is inside the figures above.
+
+### Clock and digital pins
+
+`clk` runs at 10 MHz, as above. `pd` and `rst_n` may change at any time, since
+the sequencer synchronises the release of `pd` and both act asynchronously on
+assertion. `ready` is a CMOS output on `vccd`.
+
+## Area
+
+| Part | Area, um2 | Source |
+|---|---|---|
+| `loncaf_cf` | 11,186 | drawn, LVS |
+| `loncaf_ota` | 18,446 | drawn, LVS |
+| `loncaf_caps` | 52,667 | drawn, LVS |
+| drawn core | 82,299 | sum of the drawn blocks |
+| `loncaf_bias` | 36,600 | estimate |
+| `loncaf_wake` | 2,900 | estimate |
+| analog macro | 122,000 | drawn core plus estimates, without the wiring between blocks |
+| `loncaf_seq` | 2,220 | routed die, `flow` bench |
+
+The undrawn blocks are estimated by `scripts/area_estimate.py`: the footprint
+of their transistors scaled by the ratio of drawn area to transistor footprint
+of the follower and the OTA (4.7), their MIM plates with a margin, and the long
+filter resistors of `vrf` and `vrz` under those plates where they fit. The bias
+bank's two filter resistors (2 and 5 Mohm of res_high_po) make most of its
+area.
+
+## Model
+
+`model/loncaf.va` is a Verilog-A model of the macro for system simulation,
+compiled by OpenVAF (`make model`, into `build/model/loncaf.osdi`) and loaded in
+ngspice with `pre_osdi`. Its pins are `vdd`, `vss`, `in`, `out` and `en`. It
+is the core as node equations: Rf from `in` to `vrf`, the follower's current
+copied out of `z` where C2 integrates it, and a tanh law of `z` against `vrz`
+that feeds one leg back into `in` and drives `out` through the output leg's
+gain, with one pole for each mirror, the 10 uA pedestal, input-referred white
+and flicker noise, and an output resistance. `en` switches the macro on by a
+tanh of its voltage about mid-supply, and when it is low `in` is held near
+`vss` as in power-down. The model draws no supply current.
+
+The `model` bench takes every parameter from block runs of the extracted core
+at the corner and code of the run, and compares the model's fitted f0 with the
+transistors' in the same fixture (CI run):
+
+| Parameter | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| code | 3 | 5 | 7 | 1 | 3 |
+| Rf, kohm | 10.75 | 9.03 | 8.74 | 11.95 | 11.57 |
+| gm, uS | 180.3 | 200.9 | 200.3 | 170.0 | 172.4 |
+| saturation current of the tanh law, uA | 37.1 | 49.3 | 67.0 | 27.7 | 36.8 |
+| C1 of the core, without the source's 2 pF, pF | 8.85 | 9.88 | 9.89 | 7.87 | 7.88 |
+| C2, pF | 41.9 | 46.9 | 46.9 | 37.2 | 37.2 |
+| output leg gain | 0.9991 | 0.9990 | 0.9989 | 0.9991 | 0.9993 |
+| output resistance, Mohm | 27.7 | 22.7 | 23.2 | 29.0 | 33.7 |
+| follower and OTA mirror poles, ns | 10.5, 11.7 | 8.8, 9.3 | 8.5, 10.5 | 11.7, 12.9 | 11.4, 14.3 |
+| white noise, pA/rtHz | 9.46 | 10.17 | 11.80 | 8.49 | 9.86 |
+| flicker corner, kHz | 34 | 42 | 34 | 34 | 27 |
+| f0, transistors, MHz | 0.966 | 1.004 | 1.020 | 0.990 | 1.012 |
+| f0, model, MHz | 0.962 | 1.003 | 1.017 | 0.987 | 1.009 |
+| f0 error, % | 0.51 | 0.16 | 0.27 | 0.26 | 0.38 |
+| Q, transistors and model | 0.776, 0.777 | 0.728, 0.731 | 0.719, 0.722 | 0.820, 0.825 | 0.822, 0.826 |
+| noise 10 kHz to 1 MHz, transistors and model, nA rms | 10.5, 10.2 | 11.4, 11.1 | 13.2, 12.7 | 9.3, 9.2 | 10.8, 10.5 |
+
+Without the mirror poles the same Rf, gm, C1 and C2 give f0 within 0.2% but Q
+7 to 11% low, because the mirrors add about 8 degrees of lag at 1 MHz
+(`doc/notes/model-mirror-poles.md`). Longer records made with the model (THD
+over level and frequency, noise to 10 MHz, step response) are in
+`doc/model-records.md`. A 5 uA step settles to 1% in 1.11 us with 6.9%
+overshoot there (model, tt).
+
+## Sequencer
+
+`loncaf_seq` is synthesised from `rtl/loncaf_seq.sv` and placed and routed by
+the PDK's stock OpenROAD flow for sky130hd (`flow/`), timed with a 10 MHz clock
+and a 5% derate (CI run, `flow` bench):
+
+| Figure | Slow (ss_n40C_1v60) | Fast (ff_100C_1v95) |
+|---|---|---|
+| Setup slack, ns | 76.9 | 79.0 |
+| Hold slack, ns | 0.65 | 0.17 |
+| Routing and antenna violations | 0 | |
+| Die area, um2 | 2,220 | |
+| Leakage from the flow's power report, uA at 1.95 V | | 0.44 |
+
+The transistor-level `supply` bench, which runs the synthesised cells on
+`vccd` with the clock gated in power-down, gives 0.028 to 0.052 uA over the
+five corners (0.052 uA at ff_hot). The standard-cell Liberty gives a much
+higher leakage than the PDK's transistor models for the same cells, and the
+routed block adds clock buffers and hold buffers (`doc/notes/flow-leakage-liberty.md`).
+The power-down row counts the transistor figure.
+
+## Layout
+
+| `loncaf_cf` | `loncaf_ota` | `loncaf_caps` |
+|---|---|---|
+| ![follower](img/loncaf_cf_layout.png) | ![OTA](img/loncaf_ota_layout.png) | ![capacitor array](img/loncaf_caps_layout.png) |
+
+## Curves
+
+![Response at every code](img/codes.png)
+![Input-referred noise density](img/noise.png)
+
+## Source of the figures
+
+The figures tagged extracted or model, and the curves, come from the last CI
+run of 2026-12-25: `.ci/run` on a clean clone, which runs `signoff run
+signoff/loncaf.toml` with every bench at the five corners and 20 fixed-seed
+mismatch samples at tt. The curves are drawn by `make plots` from a local
+`make test` of the same sources, which gave the same figures to the printed
+digits. The drift table comes from `make drift`, the model records from
+`make model-records`, and the crossings from `make crossings`, each run outside
+CI on the same circuits.
