@@ -17,6 +17,7 @@ Neither figure is judged by a row. The transistor figure is what the cells
 draw in the kit's models, and the flow's figure is what the standard cell
 views give, so a datasheet should quote both and say which is which.
 
-Flow figures from the `flow` bench (run folder build/work/logic/flow_tt),
-supply figure from the CI run at commit 3634571 with the core extracted, cell
-figures from a scratch deck in build/work/logic/leak.
+Flow figures from the `flow` bench, first in a scratch run and then the same in
+CI. The supply figure is from the CI run at commit 3634571 with the core
+extracted, and the cell figures from a one-off ngspice deck of the single
+cells (not kept).
