@@ -64,10 +64,23 @@ def schematic_includes(env):
     return [f".include {ROOT / 'ip' / (block + '.spice')}" for block in missing]
 
 
+def spice_init():
+    """The run folder's .spiceinit, with the compiled models that signoff lists.
+
+    ngspice reads the run folder's .spiceinit in place of the one that signoff
+    gives through SPICE_USERINIT_DIR, so its osdi lines are carried over.
+    """
+    lines = ["set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1", "set norefvalue"]
+    given = os.environ.get("SPICE_USERINIT_DIR")
+    if given and (Path(given) / ".spiceinit").is_file():
+        lines += [line for line in (Path(given) / ".spiceinit").read_text().splitlines() if line.startswith("osdi ")]
+    return "\n".join(lines) + "\n"
+
+
 def run_deck(env, name, body, params="", netlist=""):
     """Writes and runs one ngspice deck in the run folder; returns the folder."""
     folder = Path(env["SIGNOFF_DIR"])
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset norefvalue\n")
+    (folder / ".spiceinit").write_text(spice_init())
     title, _, rest = body.partition("\n")
     deck = "\n".join([
         title,

@@ -72,22 +72,6 @@ def lag(freq, ratio):
     return float(np.tan(-np.angle(value)) / (2 * np.pi * CAP_FREQ))
 
 
-def osdi_lines():
-    """pre_osdi lines for the models that the configuration lists.
-
-    run_deck writes its own .spiceinit in the run folder, which ngspice reads
-    instead of the one that signoff gives, so the osdi lines are carried over.
-    """
-    init = Path(os.environ.get("SPICE_USERINIT_DIR", "")) / ".spiceinit"
-    if not init.is_file():
-        raise BenchError("no .spiceinit from signoff, so no model is listed")
-    paths = re.findall(r"^osdi\s+'?([^'\s]+)'?\s*$", init.read_text(), re.M)
-    models = [path for path in paths if Path(path).name == "loncaf.osdi"]
-    if not models or not Path(models[0]).is_file():
-        raise BenchError("loncaf.osdi is not listed or not built")
-    return f"pre_osdi {models[0]}"
-
-
 def ota_law(volts, current, gm, rest):
     """Saturation current of a tanh law through the rest point with the small-signal gm."""
     window = np.abs(volts - rest) <= FIT_SPAN
@@ -141,6 +125,7 @@ def bench_model(env):
     vf_rest, vz_rest = rest["v(in)"], rest["v(xdut.z)"]
     freq, traces = rawfile.read(folder / "op_noise.raw", ["inoise_spectrum"])
     transistor_noise = traces["inoise_spectrum"]
+    transistor_rms = noise.integrate_rms(freq, transistor_noise, 1e4, 1e6)
     temp = float(os.environ["SIGNOFF_TEMP"]) + 273.15
     fixture_power = 4 * BOLTZMANN * temp * (1 / SOURCE_OHMS + 1 / ADC_OHMS)
     core_power = np.clip(transistor_noise**2 - fixture_power, 1e-40, None)
@@ -202,15 +187,13 @@ def bench_model(env):
 
     # the model in the fixture, same fit
     instance = " ".join(f"{name}={value:.6g}" for name, value in model.items())
-    body = deck("model").replace("$PARAMS", instance).replace("$OSDI", osdi_lines())
+    body = deck("model").replace("$PARAMS", instance)
     run_deck(env, "model_model", body, params)
     freq, traces = rawfile.read(folder / "model_ac.raw", ["i(v.xadc.vread)"])
     fit = response.fit_lowpass(freq, traces["i(v.xadc.vread)"])
     freq, traces = rawfile.read(folder / "model_noise.raw", ["inoise_spectrum"])
     model_noise = noise.integrate_rms(freq, traces["inoise_spectrum"], 1e4, 1e6)
     model_rest = printed((folder / "model_model.log").read_text(), ["v(in)", "v(out)", "i(v.xadc.vread)"])
-    freq, traces = rawfile.read(folder / "op_noise.raw", ["inoise_spectrum"])
-    transistor_rms = noise.integrate_rms(freq, traces["inoise_spectrum"], 1e4, 1e6)
 
     # the source's 2 pF sits at in beside the core's C1
     by_hand = np.sqrt(gm / (rf * (c1 + SOURCE_FARADS) * c2)) / (2 * np.pi)

@@ -9,6 +9,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 PROCESSES = ["ss", "tt", "ff"]
@@ -40,16 +41,9 @@ def figures(run, corner):
 
 def window(f0):
     """Temperatures, interpolated on the table, at which f0 lies within 0.95 to 1.05 MHz."""
-    fine = [TEMPS[0] + step * (TEMPS[-1] - TEMPS[0]) / 1000 for step in range(1001)]
-    inside = [t for t in fine if 0.95 <= interpolate(t, f0) <= 1.05]
-    return (min(inside), max(inside)) if inside else None
-
-
-def interpolate(temp, f0):
-    for (t0, v0), (t1, v1) in zip(zip(TEMPS, f0), zip(TEMPS[1:], f0[1:])):
-        if t0 <= temp <= t1:
-            return v0 + (v1 - v0) * (temp - t0) / (t1 - t0)
-    raise ValueError(temp)
+    fine = np.linspace(TEMPS[0], TEMPS[-1], 1001)
+    inside = fine[np.abs(np.interp(fine, TEMPS, f0) - 1.0) <= 0.05]
+    return (inside.min(), inside.max()) if inside.size else None
 
 
 def band(f0):

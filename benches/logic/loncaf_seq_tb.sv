@@ -125,13 +125,18 @@ module loncaf_seq_tb;
         return 3.7 + ((step * 37) % 91);
     endfunction
 
-    task automatic full_wake(input int step, input string name);
-        @(posedge clk) #(phase(step)) pd = 1'b0;
+    // ready and a valid output well after the wake, then back to power-down
+    task automatic expect_awake(input int step, input string name);
         cycles(WAKE_EDGES + 4);
         checks++;
-        if (ready !== 1'b1 || in_band !== 1'b1) fail({name, ": no ready after a full wake"});
-        #(phase(step + 1)) pd = 1'b1;
+        if (ready !== 1'b1 || in_band !== 1'b1) fail({"no ready after ", name});
+        #(phase(step)) pd = 1'b1;
         cycles(3);
+    endtask
+
+    task automatic full_wake(input int step, input string name);
+        @(posedge clk) #(phase(step)) pd = 1'b0;
+        expect_awake(step + 1, name);
     endtask
 
     initial begin
@@ -163,11 +168,7 @@ module loncaf_seq_tb;
                 cycles(abort % 7 + 1);
                 #(phase(abort + 3)) pd = 1'b0;
             end
-            cycles(WAKE_EDGES + 4);
-            checks++;
-            if (ready !== 1'b1 || in_band !== 1'b1) fail($sformatf("no ready after pd at cycle %0d", abort));
-            #(phase(abort + 4)) pd = 1'b1;
-            cycles(3);
+            expect_awake(abort + 4, $sformatf("pd at cycle %0d", abort));
         end
 
         // rst_n asserted at every cycle of a wake
@@ -180,11 +181,7 @@ module loncaf_seq_tb;
                 cycles(abort % 5 + 1);
                 #(phase(abort + 8)) rst_n = 1'b1;
             end
-            cycles(WAKE_EDGES + 4);
-            checks++;
-            if (ready !== 1'b1 || in_band !== 1'b1) fail($sformatf("no ready after rst_n at cycle %0d", abort));
-            #(phase(abort + 9)) pd = 1'b1;
-            cycles(3);
+            expect_awake(abort + 9, $sformatf("rst_n at cycle %0d", abort));
         end
 
         // clock stopped low in power-down, restarted before pd falls
@@ -197,21 +194,13 @@ module loncaf_seq_tb;
         @(posedge clk) clock_on = 1'b0;
         #1000.0 pd = 1'b0;
         #2000.0 clock_on = 1'b1;
-        cycles(WAKE_EDGES + 4);
-        checks++;
-        if (ready !== 1'b1 || in_band !== 1'b1) fail("no ready after the clock stopped high");
-        #(phase(11)) pd = 1'b1;
-        cycles(3);
+        expect_awake(11, "the clock stopped high");
 
         // clock stopped low, pd falling while it stands
         @(negedge clk) clock_on = 1'b0;
         #1000.0 pd = 1'b0;
         #2000.0 clock_on = 1'b1;
-        cycles(WAKE_EDGES + 4);
-        checks++;
-        if (ready !== 1'b1 || in_band !== 1'b1) fail("no ready after the clock stopped low");
-        #(phase(12)) pd = 1'b1;
-        cycles(3);
+        expect_awake(12, "the clock stopped low");
 
         // and a last normal wake
         full_wake(13, "last wake");

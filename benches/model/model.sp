@@ -16,7 +16,6 @@ Vmid mid 0 {vdd/2}
 .options sparse
 .control
 set num_threads=1
-$OSDI
 op
 echo rest
 print v(in) v(out) i(v.xadc.vread)
