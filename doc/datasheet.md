@@ -240,17 +240,17 @@ error of (V_in - V_0) / R_s, where V_0 is the level at which the mirror's
 current is specified. For R_s of 1 Mohm with V_0 in the middle of the span
 (0.68 V), the error is at most 0.19 uA (1% of full scale), and it falls in
 proportion as R_s rises. Within one part the level moves by under 1 mV over the
-0 to 20 uA range (`dc` bench), so the error is an offset and not a gain error.
+0 to 20 uA range (`dc` bench, CI run, extracted), so the error is an offset and not a gain error.
 The 2 pF of the source adds to C1 and is part of the trimmed f0.
 
 ### The reference at `iref`
 
-`iref` takes 10 uA at 0.84 to 1.04 V (`dc` bench). The bias currents, and
-with them f0, follow the reference as about I^0.65, and the 10 uA pedestal at
+`iref` takes 10 uA at 0.84 to 1.04 V (`dc` bench, CI run, extracted). The bias currents, and
+with them f0, follow the reference as about I^0.65 (`make drift`, extracted), and the 10 uA pedestal at
 `in` copies it one to one. The `noise` bench measures the reference's transfer
-to the output against that of `in`: 1.00 at 10 kHz and 1.11 at 1 MHz (tt). A
+to the output against that of `in`: 1.00 at 10 kHz and 1.11 at 1 MHz (tt, CI run, extracted). A
 reference's noise therefore adds to the input-referred noise almost as it is.
-The macro's own noise is at most 13.2 nA rms from 10 kHz to 1 MHz (ss_hot), so
+The macro's own noise is at most 13.2 nA rms from 10 kHz to 1 MHz (ss_hot, CI run, extracted), so
 to keep the total under 20 nA the reference may carry at most 15 nA rms in that
 band, about 15 pA/rtHz if its noise is white. The bench's reference is a pfet
 mirror whose own noise is inside the figures above.
