@@ -4,6 +4,7 @@
 Usage: loncaf_bench.py BENCH. Prints the bench's figures as `name = value`.
 """
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -81,6 +82,11 @@ def run_deck(env, name, body, params="", netlist=""):
     """Writes and runs one ngspice deck in the run folder; returns the folder."""
     folder = Path(env["SIGNOFF_DIR"])
     (folder / ".spiceinit").write_text(spice_init())
+    if "d_cosim" in body:
+        program = ROOT / "build" / "rtl" / "loncaf_seq.vvp"
+        if not program.is_file():
+            raise BenchError(f"{program}: no compiled sequencer, run make")
+        shutil.copyfile(program, folder / "loncaf_seq.vvp")
     title, _, rest = body.partition("\n")
     deck = "\n".join([
         title,

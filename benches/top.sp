@@ -25,10 +25,12 @@ Rpd pds pd 1k
 Cpd pd 0 5f
 
 * wake-up sequencer, co-simulated in Icarus on its own supply vccd
+* ngspice lower-cases the .vvp path, so the bench script copies the program
+* into the run folder under a lowercase name
 aseqin [pd rst_n clk] [pd_d rst_d clk_d] seqin
 .model seqin adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 aseq [pd_d rst_d clk_d] [ready_d clamp_d rep_d bias_d] null seq
-.model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/loncaf_seq.vvp"] delay=10p
+.model seq d_cosim simulation="ivlng" sim_args=["loncaf_seq.vvp"] delay=10p
 aseqout [bias_d rep_d clamp_d ready_d] [bias_o rep_o clamp_o ready] seqout
 .model seqout dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=200p t_fall=200p
 Rbias bias_o bias_en 1k
