@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from meas import distortion, noise, rawfile, response, settling, transfer  # noqa: E402
+from meas import distortion, headroom, noise, rawfile, response, settling, transfer  # noqa: E402
 
 TARGET_F0 = 1.0e6
 CODES = range(8)
@@ -126,6 +126,7 @@ def trim_search(env):
         fits[code] = response.fit_lowpass(freq, traces["i(v.xadc.vread)"])
         log(f"code {code}: f0 {fits[code]['f0'] / 1e6:.4f} MHz, Q {fits[code]['q']:.4f}, "
             f"gain {fits[code]['gain']:.4f}, pole {fits[code]['fp'] / 1e6:.2f} MHz, "
+            f"zero {fits[code]['fz'] / 1e6:.2f} MHz, "
             f"fit error {fits[code]['rms_error']:.2e}")
     code = response.nearest_code({c: fit["f0"] for c, fit in fits.items()}, TARGET_F0)
     rest = rest_levels((folder / "trim.log").read_text())
@@ -413,17 +414,11 @@ def headroom_cases(code):
 
 
 def headroom_figures(log_text, devices, cases):
-    import re
+    values = headroom.print_values(log_text)
 
-    values = {}
-    case = None
-    for line in log_text.splitlines():
-        if line.startswith("case "):
-            case = int(line.split()[1])
-            continue
-        match = re.match(r"\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$", line)
-        if match and case is not None:
-            values[(case, match.group(1).lower())] = float(match.group(2))
+    def skipped(label):
+        instance = label[1]
+        return instance.startswith(SWITCH_PREFIXES) or instance.endswith("off")
 
     least = None
     ranges = {"in": [], "xdut.z": [], "out": []}
@@ -433,23 +428,22 @@ def headroom_figures(log_text, devices, cases):
             if key not in values:
                 raise BenchError(f"no operating point for {node} in case {index}")
             ranges[node].append(values[key])
+        points = []
         for block, instance, name in devices:
             try:
-                vds = values[(index, f"@{name}[vds]")]
-                vdsat = values[(index, f"@{name}[vdsat]")]
-                drain = values[(index, f"@{name}[id]")]
+                points.append(((block, instance), values[(index, f"@{name}[vds]")],
+                               values[(index, f"@{name}[vdsat]")], values[(index, f"@{name}[id]")]))
             except KeyError:
                 raise BenchError(f"no operating point for {name} in case {index}") from None
-            if abs(drain) < IDLE_CURRENT or instance.startswith(SWITCH_PREFIXES) or instance.endswith("off"):
-                continue
-            margin = abs(vds) - abs(vdsat)
-            if least is None or margin < least[0]:
-                least = (margin, f"{block}/{instance}", case_code, current, follower)
-            if margin < 0.05:
-                log(f"margin {margin * 1e3:.1f} mV: {block}/{instance} at code {case_code}, "
-                    f"{current} uA in, {follower} uA from z")
-    if least is None:
-        raise BenchError("no device in saturation was found")
+        try:
+            margin, (block, instance) = headroom.least_margin(points, IDLE_CURRENT, skipped)
+        except ValueError:
+            raise BenchError(f"no device in saturation was found in case {index}") from None
+        if margin < 0.05:
+            log(f"margin {margin * 1e3:.1f} mV: {block}/{instance} at code {case_code}, "
+                f"{current} uA in, {follower} uA from z")
+        if least is None or margin < least[0]:
+            least = (margin, f"{block}/{instance}", case_code, current, follower)
     log(f"least margin {least[0] * 1e3:.1f} mV: {least[1]} at code {least[2]}, {least[3]} uA in, "
         f"{least[4]} uA from z")
     return {

@@ -1,16 +1,27 @@
-"""Fits a low-pass biquad times one real pole to a complex current response."""
+"""Fits a low-pass biquad with one real zero and one real pole to a complex current response."""
 import numpy as np
 from scipy.optimize import least_squares
 
+# Largest rms distance, relative to the passband gain, between a response and
+# its fit. The transistor responses fit within about 4e-4 (`trim` bench at tt); a
+# response of another form (a second biquad, a resonance) lies far above it.
+MAX_FIT_ERROR = 5e-3
 
-def model(freq, gain, f0, q, fp):
+
+def model(freq, gain, f0, q, fp, fz=np.inf):
+    """Biquad times one pole, with a real zero at fz (positive: left half-plane, negative: right)."""
     s = 2j * np.pi * np.asarray(freq)
     w0 = 2 * np.pi * f0
-    return gain * w0**2 / (s**2 + s * w0 / q + w0**2) / (1 + s / (2 * np.pi * fp))
+    zero = 1 + s / (2 * np.pi * fz) if np.isfinite(fz) else 1
+    return gain * w0**2 * zero / (s**2 + s * w0 / q + w0**2) / (1 + s / (2 * np.pi * fp))
 
 
-def fit_lowpass(freq, response):
-    """Returns dict(gain, f0, q, fp) fitted to a complex low-pass response."""
+def fit_lowpass(freq, response, max_error=MAX_FIT_ERROR):
+    """Returns dict(gain, f0, q, fp, fz, rms_error) fitted to a complex low-pass response.
+
+    Raises ValueError when the fit misses the response by more than max_error,
+    so that a response of another form never yields an f0.
+    """
     freq = np.asarray(freq, dtype=float)
     response = np.asarray(response, dtype=complex)
     if freq.size < 8 or freq.shape != response.shape:
@@ -29,23 +40,35 @@ def fit_lowpass(freq, response):
         raise ValueError("response never reaches -90 degrees")
     f0_start = freq[crossing[0]]
     q_start = max(abs(response[crossing[0]] / gain0), 0.3)
+    w_start = 2 * np.pi * f0_start
+
+    # The zero enters as its time constant in units of 1/w_start, so that no
+    # zero (0) lies inside the bounds and both half-planes are reached smoothly.
+    def evaluate(params):
+        gain, log_f0, q, log_fp, zero = params
+        s = 2j * np.pi * freq
+        w0 = np.exp(log_f0) * 2 * np.pi
+        return (gain * w0**2 * (1 + s * zero / w_start) / (s**2 + s * w0 / q + w0**2)
+                / (1 + s / (2 * np.pi * np.exp(log_fp))))
 
     def residual(params):
-        gain, log_f0, q, log_fp = params
-        error = (model(freq, gain, np.exp(log_f0), q, np.exp(log_fp)) - response) / abs(gain0)
+        error = (evaluate(params) - response) / abs(gain0)
         # weight the passband and the pole region, where the fit matters
         weight = 1.0 / (1.0 + (freq / (3 * f0_start)) ** 2)
         return np.concatenate([error.real * weight, error.imag * weight])
 
-    start = [gain0, np.log(f0_start), q_start, np.log(20 * f0_start)]
-    bounds = ([-np.inf, np.log(freq.min()), 0.05, np.log(freq.min())],
-              [np.inf, np.log(freq.max()), 20.0, np.log(1e4 * freq.max())])
+    start = [gain0, np.log(f0_start), q_start, np.log(20 * f0_start), 0.0]
+    bounds = ([-np.inf, np.log(freq.min()), 0.05, np.log(freq.min()), -1.0],
+              [np.inf, np.log(freq.max()), 20.0, np.log(1e4 * freq.max()), 1.0])
     solution = least_squares(residual, start, bounds=bounds, xtol=1e-12, ftol=1e-12, gtol=1e-12)
-    gain, log_f0, q, log_fp = solution.x
-    fitted = model(freq, gain, np.exp(log_f0), q, np.exp(log_fp))
-    rms_error = float(np.sqrt(np.mean(np.abs(fitted - response) ** 2)) / abs(gain0))
+    gain, log_f0, q, log_fp, zero = solution.x
+    rms_error = float(np.sqrt(np.mean(np.abs(evaluate(solution.x) - response) ** 2)) / abs(gain0))
+    if not rms_error <= max_error:
+        raise ValueError(f"response is no low-pass biquad: fit error {rms_error:.2e} over {max_error:.0e} "
+                         f"(fitted f0 {np.exp(log_f0):.4g} Hz, Q {q:.3g})")
+    fz = w_start / zero / (2 * np.pi) if zero != 0 else np.inf
     return {"gain": float(gain), "f0": float(np.exp(log_f0)), "q": float(q),
-            "fp": float(np.exp(log_fp)), "rms_error": rms_error}
+            "fp": float(np.exp(log_fp)), "fz": float(fz), "rms_error": rms_error}
 
 
 def nearest_code(f0_by_code, target):
@@ -62,8 +85,6 @@ def max_step_pct(f0_by_code):
         raise ValueError("codes must be contiguous")
     steps = [abs(f0_by_code[b] / f0_by_code[a] - 1) * 100 for a, b in zip(codes, codes[1:])]
     return max(steps)
-
-
 def phase_margin(freq, loop_gain):
     """Phase margin in degrees and unity-gain frequency of a loop gain T (closed loop 1/(1+T))."""
     freq = np.asarray(freq, dtype=float)

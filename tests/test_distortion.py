@@ -38,3 +38,28 @@ def test_too_short_fails():
     time, signal = tone(periods=2)
     with pytest.raises(ValueError):
         distortion.thd_pct(time, signal, 100e3, 4)
+
+
+def tone_with_start_up(periods=10, f=100e3):
+    """A clean tone whose first four periods carry a decaying offset and a large second harmonic."""
+    time = np.linspace(0, periods / f, 40001)
+    w = 2 * np.pi * f * time
+    start_up = np.exp(-time * f / 0.4)
+    signal = 10e-6 * (np.sin(w) + 0.3 * start_up * np.sin(2 * w)) + 5e-6 * start_up
+    return time, signal
+
+
+def test_thd_from_last_periods():
+    time, signal = tone_with_start_up()
+    assert distortion.thd_pct(time, signal, 100e3, 4) < 1e-3
+    # the first four periods carry a strong second harmonic
+    first = time <= 4 / 100e3
+    assert distortion.thd_pct(time[first], signal[first], 100e3, 4) > 1.0
+
+
+def test_amplitude_from_last_periods():
+    time, signal = tone_with_start_up()
+    ramp = 10e-6 * np.minimum(1, time * 100e3 / 5)
+    shaped = ramp * np.sin(2 * np.pi * 100e3 * time)
+    assert distortion.amplitude(time, shaped, 100e3, 4) == pytest.approx(10e-6, rel=1e-3)
+    assert distortion.amplitude(time, signal, 100e3, 4) == pytest.approx(10e-6, rel=1e-3)

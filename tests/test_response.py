@@ -4,9 +4,14 @@ import pytest
 from meas import rawfile, response
 
 
-def analytic(f0=1.0e6, q=0.72, gain=1.0, fp=8e6):
+def analytic(f0=1.0e6, q=0.72, gain=1.0, fp=8e6, fz=None):
+    """Written out as polynomials in s, apart from response.model."""
     freq = np.logspace(3, 8, 251)
-    return freq, response.model(freq, gain, f0, q, fp)
+    s = 2j * np.pi * freq
+    w0, wp = 2 * np.pi * f0, 2 * np.pi * fp
+    numerator = gain * w0**2 * wp * (np.polyval([1 / (2 * np.pi * fz), 1], s) if fz else 1)
+    denominator = np.polyval(np.polymul([1, w0 / q, w0**2], [1, wp]), s)
+    return freq, numerator / denominator
 
 
 def test_fit_recovers_biquad_with_extra_pole():
@@ -43,6 +48,46 @@ def test_fit_from_ngspice_raw(biquad_raw):
     assert fit["fp"] == pytest.approx(8e6, rel=1e-2)
 
 
+@pytest.mark.parametrize("fz", [15e6, -15e6, 40e6, -22e6])
+def test_fit_finds_zero_in_either_half_plane(fz):
+    freq, h = analytic(f0=0.96e6, q=0.77, fp=9.6e6, fz=fz)
+    fit = response.fit_lowpass(freq, h)
+    assert fit["fz"] == pytest.approx(fz, rel=1e-3)
+    assert fit["f0"] == pytest.approx(0.96e6, rel=1e-5)
+    assert fit["q"] == pytest.approx(0.77, rel=1e-5)
+    assert fit["rms_error"] < 1e-6
+
+
+def test_right_half_plane_zero_moves_f0_if_left_out():
+    # the old fit without a zero read 1.0 to 1.2% high on such a response
+    freq, h = analytic(f0=0.96e6, q=0.77, fp=9.6e6, fz=-16e6)
+    assert response.fit_lowpass(freq, h)["f0"] == pytest.approx(0.96e6, rel=1e-5)
+
+
+def test_no_zero_fits_as_none():
+    freq, h = analytic()
+    fit = response.fit_lowpass(freq, h)
+    assert abs(fit["fz"]) > 1e10
+
+
+def test_response_of_another_form_fails():
+    # Butterworth times a 3 MHz biquad of Q 2: outside the model, must not give an f0
+    freq = np.logspace(4, 8, 101)
+    s = 2j * np.pi * freq
+    w0, w1 = 2 * np.pi * 1e6, 2 * np.pi * 3e6
+    h = w0**2 / (s**2 + s * w0 * np.sqrt(2) + w0**2) * w1**2 / (s**2 + s * w1 / 2 + w1**2)
+    with pytest.raises(ValueError, match="no low-pass biquad"):
+        response.fit_lowpass(freq, h)
+
+
+def test_fit_error_bound_is_a_parameter():
+    freq, h = analytic()
+    noisy = h * (1 + 0.02 * np.cos(freq / 1e5))
+    with pytest.raises(ValueError):
+        response.fit_lowpass(freq, noisy)
+    assert response.fit_lowpass(freq, noisy, max_error=0.1)["rms_error"] > response.MAX_FIT_ERROR
+
+
 def test_fit_rejects_garbage():
     freq, h = analytic()
     with pytest.raises(ValueError):
@@ -61,6 +106,16 @@ def test_fit_rejects_garbage():
 ])
 def test_nearest_code_both_orders(f0s, expected):
     assert response.nearest_code(f0s, 1.0e6) == expected
+
+
+@pytest.mark.parametrize("f0s", [
+    {0: 0.96e6, 1: 1.04e6},
+    {1: 1.04e6, 0: 0.96e6},
+    {3: 1.04e6, 5: 0.96e6},
+    {5: 0.96e6, 3: 1.04e6},
+])
+def test_nearest_code_tie_goes_to_lower_code(f0s):
+    assert response.nearest_code(f0s, 1.0e6) == min(f0s)
 
 
 @pytest.mark.parametrize("f0s, expected", [

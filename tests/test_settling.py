@@ -57,3 +57,37 @@ def test_worst_excursion_both_orders(bumps, expected):
     signal[(time > 1e-6) & (time < 1.1e-6)] += bumps[0]
     signal[(time > 2e-6) & (time < 2.1e-6)] -= bumps[1]
     assert settling.worst_excursion(time, signal, 5e-6, 0.5e-6) == pytest.approx(expected)
+
+
+def square(edges=(1e-6, 3e-6, 5e-6), width=1e-6, high=1.8):
+    time = np.linspace(0, 7e-6, 7001)
+    signal = np.zeros_like(time)
+    for edge in edges:
+        signal[(time >= edge) & (time < edge + width)] = high
+    return time, signal
+
+
+@pytest.mark.parametrize("after, expected", [(None, 1e-6), (0.5e-6, 1e-6), (1.5e-6, 3e-6), (3.5e-6, 5e-6)])
+def test_rising_crossing_after_a_time(after, expected):
+    time, signal = square()
+    assert settling.crossing_time(time, signal, 0.9, rising=True, after=after) == pytest.approx(expected, abs=2e-9)
+
+
+@pytest.mark.parametrize("after, expected", [(None, 2e-6), (2.5e-6, 4e-6), (4.5e-6, 6e-6)])
+def test_falling_crossing_after_a_time(after, expected):
+    time, signal = square()
+    assert settling.crossing_time(time, signal, 0.9, rising=False, after=after) == pytest.approx(expected, abs=2e-9)
+
+
+def test_no_crossing_after_the_last_edge():
+    time, signal = square()
+    with pytest.raises(ValueError):
+        settling.crossing_time(time, signal, 0.9, rising=True, after=5.5e-6)
+
+
+def test_worst_excursion_before_start_is_ignored():
+    time = np.linspace(0, 4e-6, 4001)
+    signal = np.full_like(time, 5e-6)
+    signal[(time > 0.2e-6) & (time < 0.3e-6)] += 1e-6
+    signal[(time > 2e-6) & (time < 2.1e-6)] += 0.1e-6
+    assert settling.worst_excursion(time, signal, 5e-6, 1e-6) == pytest.approx(0.1e-6)
