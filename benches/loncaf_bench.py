@@ -45,7 +45,7 @@ def trim_params(code, quiet=QUIET_LEVEL):
     return f".param {bits} vquiet={quiet:.6g}"
 
 
-BLOCKS = ("loncaf_bias", "loncaf_cf", "loncaf_ota", "loncaf_caps", "loncaf_wake")
+BLOCKS = ("loncaf_bias", "loncaf_cf", "loncaf_ota", "loncaf_caps", "loncaf_wake", "loncaf_vdet")
 
 
 def subckt_names(path):
@@ -275,6 +275,27 @@ def bench_wake(env):
     }
 
 
+def power_on_case(env, params, vccd_first):
+    name = f"power_on_{'vccd_first' if vccd_first else 'together'}"
+    folder = run_deck(env, name, deck_text("power_on"), params + f"\n.param vccd_first={vccd_first}")
+    (folder / "power_on.raw").replace(folder / f"{name}.raw")
+    names = ["i(v.xadc.vread)", "v(vdd)", "v(vdd_ok)", "v(bias_en)", "v(clamp)", "v(ready)"]
+    time, traces = rawfile.read(folder / f"{name}.raw", names)
+    return settling.power_on(time, traces["i(v.xadc.vread)"], traces["v(vdd)"], traces["v(vdd_ok)"],
+                             traces["v(bias_en)"], traces["v(ready)"], float(env["SIGNOFF_VDD"]))
+
+
+def bench_power_on(env):
+    code, params = searched(env)
+    figures = {"code": code}
+    for vccd_first, label in ((0, "together"), (1, "vccd_first")):
+        for key, value in power_on_case(env, params, vccd_first).items():
+            figures[f"{key}_{label}"] = value
+    figures["err_after_ready_pct"] = max(figures["err_after_ready_pct_together"],
+                                         figures["err_after_ready_pct_vccd_first"])
+    return figures
+
+
 def bench_top(env):
     code, params = searched(env)
     folder = run_deck(env, "top", deck_text("top"), params)
@@ -458,7 +479,7 @@ TONE_START = 6e-6
 TONE_PEAK = 5e-6
 
 BENCHES = {"trim": bench_trim, "dc": bench_dc, "noise": bench_noise, "thd": bench_thd, "loop": bench_loop,
-           "wake": bench_wake, "top": bench_top, "supply": bench_supply, "headroom": bench_headroom}
+           "wake": bench_wake, "power_on": bench_power_on, "top": bench_top, "supply": bench_supply, "headroom": bench_headroom}
 
 
 def main(argv):

@@ -18,6 +18,9 @@ Vrep re 0 0
 Rrep re rep_en 1k
 Vclamp cl 0 0
 Rclamp cl clamp 1k
+Vpd pds 0 0
+Rpd pds pd 1k
+Cok vdd_ok 0 5f
 
 * sense mirror at mid-scale
 Iin 0 in dc 10u
@@ -25,7 +28,7 @@ Xsrc in quiet sense_mirror
 Vquiet quiet 0 {vquiet}
 
 * macro with its x- leg opened, typed out from the top by the bench script
-Xdut vdd 0 in xm out iref trim0 trim1 trim2 bias_en rep_en clamp loncaf_open
+Xdut vdd 0 in xm out iref trim0 trim1 trim2 bias_en rep_en clamp pd vdd_ok loncaf_open
 
 * loop break: closed at DC through Lbreak, the x- current returned to AC ground
 * through Cbreak and read by Vloopback; the test current enters f through Vinject

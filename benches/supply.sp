@@ -27,13 +27,13 @@ Cpd pd 0 5f
 * wake-up sequencer as the kit's cells on its own supply vccd, so that its
 * current is simulated too
 .include $ROOT/build/generated/loncaf_seq_cells.spice
-Xseq clk rst_n pd bias_en rep_en clamp ready vccd 0 loncaf_seq_cells
+Xseq clk rst_n pd vdd_ok bias_en rep_en clamp ready vccd 0 loncaf_seq_cells
 Cready ready 0 10f
 
 * macro, sense mirror and ADC input
 Xsrc in quiet sense_mirror
 Vquiet quiet 0 {vquiet}
-Xdut vdd 0 in out iref trim0 trim1 trim2 bias_en rep_en clamp loncaf
+Xdut vdd 0 in out iref trim0 trim1 trim2 bias_en rep_en clamp pd vdd_ok loncaf
 Xadc out mid 0 adc_model
 Vmid mid 0 {vdd/2}
 

@@ -27,9 +27,9 @@ Cpd pd 0 5f
 * wake-up sequencer, co-simulated in Icarus on its own supply vccd
 * ngspice lower-cases the .vvp path, so the bench script copies the program
 * into the run folder under a lowercase name
-aseqin [pd rst_n clk] [pd_d rst_d clk_d] seqin
+aseqin [vdd_ok pd rst_n clk] [ok_d pd_d rst_d clk_d] seqin
 .model seqin adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
-aseq [pd_d rst_d clk_d] [ready_d clamp_d rep_d bias_d] null seq
+aseq [ok_d pd_d rst_d clk_d] [ready_d clamp_d rep_d bias_d] null seq
 .model seq d_cosim simulation="ivlng" sim_args=["loncaf_seq.vvp"] delay=10p
 aseqout [bias_d rep_d clamp_d ready_d] [bias_o rep_o clamp_o ready] seqout
 .model seqout dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=200p t_fall=200p
@@ -41,7 +41,7 @@ Cready ready 0 10f
 * macro, sense mirror and ADC input
 Xsrc in quiet sense_mirror
 Vquiet quiet 0 {vquiet}
-Xdut vdd 0 in out iref trim0 trim1 trim2 bias_en rep_en clamp loncaf
+Xdut vdd 0 in out iref trim0 trim1 trim2 bias_en rep_en clamp pd vdd_ok loncaf
 Xadc out mid 0 adc_model
 Vmid mid 0 {vdd/2}
 

@@ -1,6 +1,6 @@
 * Loncaf analog top: one MO-CCCFTA (follower and OTA), two grounded MIM
 * capacitors, bias bank and wake-up network. The f node is the pin in.
-.subckt loncaf vdd vss in out iref trim0 trim1 trim2 bias_en rep_en clamp
+.subckt loncaf vdd vss in out iref trim0 trim1 trim2 bias_en rep_en clamp pd vdd_ok
 
 * bias bank, pedestal sink on the f node
 Xbias iref trim0 trim1 trim2 bias_en rep_en ibp_cf ibn_cf isn_ota isp_ota ibp_rep ibn_rep in vrf vrz vdd vss loncaf_bias
@@ -12,6 +12,9 @@ Xcaps in z vss loncaf_caps
 
 * precharge
 Xwake in z vrf vrz ibp_rep ibn_rep rep_en clamp vdd vss loncaf_wake
+
+* vdd-good detector, holds the sequencer in reset
+Xvdet pd vdd_ok vdd vss loncaf_vdet
 
 * Wire loads between blocks, estimated from a floorplan with the capacitor
 * array on the left, the follower and the OTA in a column to its right with
@@ -36,4 +39,6 @@ Cw_iref iref vss 10f
 Cw_bias_en bias_en vss 16f
 Cw_rep_en rep_en vss 16f
 Cw_clamp clamp vss 16f
+Cw_pd pd vss 16f
+Cw_vdd_ok vdd_ok vss 16f
 .ends loncaf

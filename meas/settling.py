@@ -46,3 +46,36 @@ def worst_excursion(time, signal, final, start):
     if time.shape != signal.shape or not np.any(window):
         raise ValueError("nothing after start")
     return float(np.max(np.abs(signal[window] - final)))
+
+
+def power_on(time, out, vdd, vdd_ok, bias_en, ready, vdd_final):
+    """Figures of a power-up transient in which vdd ramps with pd low.
+
+    The final output is the mean of the last microsecond, and the error after
+    ready is the worst distance from it at or after the rise of ready, in
+    percent. The supply levels at which vdd_ok and bias_en rise are read from
+    vdd at those times.
+    """
+    time = np.asarray(time, dtype=float)
+    half = vdd_final / 2
+    ok_rise = crossing_time(time, vdd_ok, half, rising=True)
+    bias_rise = crossing_time(time, bias_en, half, rising=True)
+    ready_rise = crossing_time(time, ready, half, rising=True)
+    if time[-1] - ready_rise < 10e-6:
+        raise ValueError("less than 10 us after ready")
+    tail = time >= time[-1] - 1e-6
+    final = float(np.mean(np.asarray(out, dtype=float)[tail]))
+    if final == 0:
+        raise ValueError("no output at the end")
+    # drift over the last 10 us shows a reference still charging
+    early = (time >= time[-1] - 11e-6) & (time < time[-1] - 10e-6)
+    drift = final - float(np.mean(np.asarray(out, dtype=float)[early]))
+    ramp_end = crossing_time(time, vdd, 0.99 * vdd_final, rising=True)
+    return {
+        "vdd_at_ok_v": float(np.interp(ok_rise, time, vdd)),
+        "vdd_at_bias_v": float(np.interp(bias_rise, time, vdd)),
+        "ready_after_ramp_us": (ready_rise - ramp_end) * 1e6,
+        "err_after_ready_pct": worst_excursion(time, out, final, ready_rise) / abs(final) * 100,
+        "drift_last_10us_na": drift * 1e9,
+        "out_final_ua": final * 1e6,
+    }

@@ -1,5 +1,6 @@
-// Wake-up sequencer of the Loncaf filter. While pd is high every flop is held
-// in reset and the clock is gated off, so the analog core stays powered down
+// Wake-up sequencer of the Loncaf filter. While pd is high, or the macro's
+// vdd-good detector holds vdd_ok low, every flop is held in reset, and while
+// pd is high the clock is gated off too, so the analog core stays powered down
 // with both capacitors clamped. When pd falls the request is synchronised,
 // bias_en and rep_en rise, and after PRECHARGE_CYCLES the clamps release, the
 // replica turns off one cycle later, and ready rises SETTLE_CYCLES after the
@@ -13,6 +14,7 @@ module loncaf_seq #(
     input  logic clk,
     input  logic rst_n,
     input  logic pd,
+    input  logic vdd_ok,
     output logic bias_en,
     output logic rep_en,
     output logic clamp,
@@ -29,7 +31,9 @@ module loncaf_seq #(
     logic replica_off;
     logic [CountWidth-1:0] count;
 
-    assign reset_n = rst_n & ~pd;
+    // vdd_ok comes from the analog macro on vdd, so a supply that is still
+    // ramping, or one that dips, starts the sequence again from the top.
+    assign reset_n = rst_n & vdd_ok & ~pd;
 
     // The clock stops while pd is high, so the flops draw no switching current
     // in power-down. A runt pulse when pd falls can only reach sync[0], the

@@ -3,7 +3,7 @@
 `timescale 1ns / 1ps
 
 module loncaf_seq_cosim (
-    input  wire [2:0] in_bits,
+    input  wire [3:0] in_bits,
     output wire [3:0] out_bits
 );
 
@@ -11,6 +11,7 @@ module loncaf_seq_cosim (
         .clk(in_bits[0]),
         .rst_n(in_bits[1]),
         .pd(in_bits[2]),
+        .vdd_ok(in_bits[3]),
         .bias_en(out_bits[0]),
         .rep_en(out_bits[1]),
         .clamp(out_bits[2]),

@@ -3,13 +3,14 @@
 
 module loncaf_seq_reset_tb;
 
-    localparam int COPIES = 3;
+    localparam int COPIES = 4;
 
     logic clk = 1'b0;
     logic [COPIES-1:0] clock_on = '1;
     logic [COPIES-1:0] copy_clk;
     logic [COPIES-1:0] rst_n;
     logic [COPIES-1:0] pd;
+    logic [COPIES-1:0] vdd_ok;
     logic [3:0] outputs [COPIES];
 
     int unknown_outputs = 0;
@@ -25,6 +26,7 @@ module loncaf_seq_reset_tb;
             .clk(copy_clk[copy]),
             .rst_n(rst_n[copy]),
             .pd(pd[copy]),
+            .vdd_ok(vdd_ok[copy]),
             .bias_en(outputs[copy][3]),
             .rep_en(outputs[copy][2]),
             .clamp(outputs[copy][1]),
@@ -52,31 +54,41 @@ module loncaf_seq_reset_tb;
 
     always @(negedge clk) if (checking) sample();
 
-    // Copy 0 is reset by rst_n with pd low, copy 1 by pd alone, and copy 2 by
-    // both with its clock standing. Flops and inputs are unknown until 1 ns in.
+    // Copy 0 is reset by rst_n with pd low, copy 1 by pd alone, copy 2 by
+    // both with its clock standing, and copy 3 by vdd_ok alone with its clock
+    // running. Flops and inputs are unknown until 1 ns in.
     initial begin
         #1.0;
-        rst_n = 3'b010;
-        pd = 3'b110;
-        clock_on = 3'b011;
+        rst_n = 4'b1010;
+        pd = 4'b0110;
+        vdd_ok = 4'b0111;
+        clock_on = 4'b1011;
         #0.001 sample();
         checking = 1'b1;
 
         // held in reset for a few cycles, then released with pd low
         #413.7;
-        rst_n = 3'b111;
-        pd = 3'b000;
-        clock_on = 3'b111;
+        rst_n = 4'b1111;
+        pd = 4'b0000;
+        vdd_ok = 4'b1111;
+        clock_on = 4'b1111;
         #0.001 sample();
         repeat (50) @(posedge clk);
 
         // power-down by pd, then by rst_n
-        #27.3 pd = 3'b111;
+        #27.3 pd = 4'b1111;
         #0.001 sample();
         repeat (10) @(posedge clk);
-        #31.1 pd = 3'b000;
+        #31.1 pd = 4'b0000;
         repeat (50) @(posedge clk);
-        #17.9 rst_n = 3'b000;
+        #17.9 rst_n = 4'b0000;
+        #0.001 sample();
+        repeat (10) @(posedge clk);
+
+        // released again, then reset by vdd_ok with rst_n and pd inactive
+        #23.9 rst_n = 4'b1111;
+        repeat (50) @(posedge clk);
+        #11.3 vdd_ok = 4'b0000;
         #0.001 sample();
         repeat (10) @(posedge clk);
 

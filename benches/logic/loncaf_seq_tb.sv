@@ -18,6 +18,7 @@ module loncaf_seq_tb;
     logic clock_on = 1'b1;
     logic rst_n;
     logic pd;
+    logic vdd_ok;
     logic bias_en;
     logic rep_en;
     logic clamp;
@@ -32,6 +33,7 @@ module loncaf_seq_tb;
         .clk(clk),
         .rst_n(rst_n),
         .pd(pd),
+        .vdd_ok(vdd_ok),
         .bias_en(bias_en),
         .rep_en(rep_en),
         .clamp(clamp),
@@ -72,8 +74,8 @@ module loncaf_seq_tb;
     int bias_edge = 0;
     int count;
 
-    always @(pd or rst_n) begin
-        if (pd !== 1'b0 || rst_n !== 1'b1) begin
+    always @(pd or rst_n or vdd_ok) begin
+        if (pd !== 1'b0 || rst_n !== 1'b1 || vdd_ok !== 1'b1) begin
             held = 1'b1;
             #0.001 expect_outputs(4'b0010, "power-down at once");
         end else if (held) begin
@@ -105,9 +107,9 @@ module loncaf_seq_tb;
         end
     end
 
-    // Outputs may move only on a rising clock edge or a change of pd or rst_n.
+    // Outputs may move only on a rising clock edge or a change of pd, rst_n or vdd_ok.
     realtime last_cause = 0.0;
-    always @(posedge clk or pd or rst_n) last_cause = $realtime;
+    always @(posedge clk or pd or rst_n or vdd_ok) last_cause = $realtime;
     always @(bias_en or rep_en or clamp or ready)
         if ($realtime != last_cause) fail("output moved between clock edges");
 
@@ -150,9 +152,11 @@ module loncaf_seq_tb;
         #1.0;
         rst_n = 1'b0;
         pd = 1'b1;
+        vdd_ok = 1'b0;
 
         // power-on reset with pd high, then a normal wake
         #333.3 rst_n = 1'b1;
+        #120.0 vdd_ok = 1'b1;
         cycles(5);
         full_wake(0, "normal wake");
         full_wake(1, "second wake");
@@ -182,6 +186,28 @@ module loncaf_seq_tb;
                 #(phase(abort + 8)) rst_n = 1'b1;
             end
             expect_awake(abort + 9, $sformatf("rst_n at cycle %0d", abort));
+        end
+
+        // vdd_ok low at power-up with pd already low: nothing starts until it rises
+        #(phase(20)) pd = 1'b1;
+        vdd_ok = 1'b0;
+        cycles(3);
+        #(phase(21)) pd = 1'b0;
+        cycles(WAKE_EDGES + 4);
+        #(phase(22)) vdd_ok = 1'b1;
+        expect_awake(23, "vdd_ok rising after pd");
+
+        // vdd_ok dropped at every cycle of a wake, as a supply dip would
+        for (int abort = 0; abort <= WAKE_EDGES + 3; abort++) begin
+            @(posedge clk) #(phase(abort + 2)) pd = 1'b0;
+            cycles(abort);
+            #(phase(abort + 11)) vdd_ok = 1'b0;
+            if (abort % 2) #(phase(abort + 12) / 4.0) vdd_ok = 1'b1;
+            else begin
+                cycles(abort % 3 + 1);
+                #(phase(abort + 13)) vdd_ok = 1'b1;
+            end
+            expect_awake(abort + 14, $sformatf("vdd_ok at cycle %0d", abort));
         end
 
         // clock stopped low in power-down, restarted before pd falls

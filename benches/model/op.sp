@@ -18,6 +18,9 @@ Vrep re 0 0
 Rrep re rep_en 1k
 Vclamp cl 0 0
 Rclamp cl clamp 1k
+Vpd pds 0 0
+Rpd pds pd 1k
+Cok vdd_ok 0 5f
 
 * sense mirror at mid-scale
 Iin 0 in dc 10u ac 1
@@ -25,7 +28,7 @@ Xsrc in quiet sense_mirror
 Vquiet quiet 0 {vquiet}
 
 * macro and ADC input
-Xdut vdd 0 in out iref trim0 trim1 trim2 bias_en rep_en clamp loncaf
+Xdut vdd 0 in out iref trim0 trim1 trim2 bias_en rep_en clamp pd vdd_ok loncaf
 Xadc out mid 0 adc_model
 Vmid mid 0 {vdd/2}
 
