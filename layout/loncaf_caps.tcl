@@ -131,6 +131,7 @@ rect metal4 $z_spine $z_low [expr {$z_spine + 1.5}] $z_high
 set vss_left [expr {[unit_x $columns] + 4.0}]
 set vss_right [expr {[unit_x $columns] + 10.93}]
 rect metal3 $vss_left [expr {[unit_y -1] - 10.2}] $vss_right [expr {[unit_y $rows] + 10.2}]
+tech lock fillblock
 
 # ports
 set f_label_y [expr {($f_low + $f_high) / 2}]
@@ -145,6 +146,12 @@ set vss_label_y [expr {[unit_y $rows] - $pitch_y / 2}]
 box values $vss_left [expr {$vss_label_y - 0.5}] $vss_right [expr {$vss_label_y + 0.5}]
 label vss c metal3
 port make
+
+# Fill blocked over the whole array, so that chip fill adds nothing to f and
+# z. The kit's setup locks fillblock, and a locked type paints nothing without
+# a word.
+tech unlock fillblock
+rect fillblock [expr {$f_spine - 1.0}] [expr {[unit_y -1] - 10.2}] [expr {$z_spine + 1.5}] [expr {[unit_y $rows] + 10.2}]
 
 writeall force
 gds write loncaf_caps

@@ -58,39 +58,65 @@ proc via {x y} {
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
-proc place {name x y} {
+proc place {name x y {id ""}} {
     box position $x $y
     getcell $::unit($name) child 0 0
+    if {$id ne ""} { identify ${id}_[incr ::placed] }
 }
+set placed 0
+
+# Supply widths in um. The metal1 spines and the metal2 buses of vdd and vss
+# are sized for under 1 mV from the port to the farthest source at the
+# block's full current (doc/notes/ota-layout.md).
+set spine_width [dict create vdd 5.0 vss 5.0]
+set bus_width [dict create vdd 3.0 vss 3.0]
+proc spine_width {net} { return [expr {[dict exists $::spine_width $net] ? [dict get $::spine_width $net] : 0.3}] }
+proc bus_width {net} { return [expr {[dict exists $::bus_width $net] ? [dict get $::bus_width $net] : 0.3}] }
 
 # spine lines, left of every row
 set nets {vdd vss z vrz xm xp isn isp da db sa1 sa2 sb1 sb2 na nb ta0 ta1 tb0 tb1 vcp vcps vcn vcns tail_a tail_b}
-set spine_pitch 0.8
-set x_row [expr {[llength $nets] * $spine_pitch + 2.0}]
-set index 0
+set x 0.35
 foreach net $nets {
-    set spine($net) [expr {$index * $spine_pitch + 0.5}]
+    set spine($net) [expr {$x + [spine_width $net] / 2.0}]
     set reach($net) {}
-    incr index
+    set x [expr {$x + [spine_width $net] + 0.5}]
+}
+set x_row [expr {$x + 1.65}]
+
+# metal1 and metal2 over a box, with one via1 area inside it
+proc via_area {x1 y1 x2 y2} {
+    rect metal1 $x1 $y1 $x2 $y2
+    rect metal2 $x1 $y1 $x2 $y2
+    rect via1 [expr {$x1 + 0.06}] [expr {$y1 + 0.06}] [expr {$x2 - 0.06}] [expr {$y2 - 0.06}]
 }
 
-# metal2 from a point left to the spine, 0.3 um wide between vias
-proc to_spine {net x y} {
+# metal2 from a point left to the spine, 0.3 um wide between vias unless a
+# width is given or the net is a supply
+proc to_spine {net x y {width ""}} {
+    if {$width eq ""} { set width [bus_width $net] }
     set xs $::spine($net)
-    rect metal2 $xs [expr {$y - 0.15}] $x [expr {$y + 0.15}]
-    via $xs $y
-    lappend ::reach($net) $y
+    set half [expr {$width / 2.0}]
+    if {$width > 0.3 || [spine_width $net] > 0.3} {
+        set side [expr {[spine_width $net] / 2.0}]
+        rect metal2 [expr {$xs - $side}] [expr {$y - $half}] $x [expr {$y + $half}]
+        via_area [expr {$xs - $side}] [expr {$y - max($half, 0.19)}] [expr {$xs + $side}] [expr {$y + max($half, 0.19)}]
+    } else {
+        rect metal2 $xs [expr {$y - $half}] $x [expr {$y + $half}]
+        via $xs $y
+    }
+    lappend ::reach($net) [expr {$y - max($half, 0.19)}] [expr {$y + max($half, 0.19)}]
 }
 
 # channel of metal2 buses under a row, first net nearest; returns {bus y} and the bottom
 proc channel {nets top} {
-    set y [expr {$top - 0.75}]
+    set edge [expr {$top - 0.6}]
     set buses {}
     foreach net $nets {
+        set y [expr {$edge - [bus_width $net] / 2.0}]
         dict set buses $net $y
-        set y [expr {$y - 0.8}]
+        set edge [expr {$y - [bus_width $net] / 2.0 - 0.5}]
     }
-    return [list $buses [expr {$y + 0.4}]]
+    return [list $buses [expr {$edge + 0.25}]]
 }
 
 # metal1 drop from a stripe or ring side to its bus
@@ -122,7 +148,7 @@ proc matched_row {name top groups rail channel_nets} {
     set y_rail [expr {$yc + $hh}]
     rect metal1 [expr {$x_left - 1.0}] [expr {$y_rail - 0.145}] $x_right [expr {$y_rail + 0.145}]
     via [expr {$x_left - 0.8}] $y_rail
-    to_spine $rail [expr {$x_left - 0.8}] $y_rail
+    to_spine $rail [expr {$x_left - 0.8}] $y_rail 0.3
 
     set y_pad [expr {$yc + $hh - 0.51}]
     set strap [expr {$nf * $pitch / 2.0 - 0.165}]
@@ -132,7 +158,7 @@ proc matched_row {name top groups rail channel_nets} {
         foreach role $group {
             set x [expr {$x_left + $hw + 2 * $hw * $i}]
             incr i
-            place $name $x $yc
+            place $name $x $yc ${name}_[lindex $role 0]
             if {$role eq "dummy"} {
                 dummy_block $x $yc $hh $nf $pitch
                 continue
@@ -293,22 +319,29 @@ set mirror_a {dummy {ta0 vss na} {ta1 vss na} {ta1 vss na} {ta0 vss na} dummy}
 set mirror_b {dummy {tb0 vss nb} {tb1 vss nb} {tb1 vss nb} {tb0 vss nb} dummy}
 set top [matched_row nmirror [expr {$top - 1.0}] [list $mirror_a $mirror_b] vss {vss ta0 ta1 tb0 tb1 na nb}]
 
-# tail copies and bias diodes
+# Tail copies and bias diodes on one centroid. Five A and five B units can't
+# mirror onto themselves about a centre, so each takes one unit of five mirrored
+# pairs, chosen so that both sums come out even, and a dummy holds the centre.
+# Its gate is on vss, so the isn strap is split into two groups around it.
 set i0 {isn vss isn}
 set ta {tail_a vss isn}
 set tb {tail_b vss isn}
 set cp {vcp vss isn}
-set top [matched_row tail [expr {$top - 1.0}] [list [list dummy $i0 $cp $ta $tb $ta $tb $ta $tb $ta $tb $ta $tb $cp $i0 dummy]] vss {vss isn tail_a tail_b vcp}]
+set left [list dummy $cp $tb $ta $tb $ta $ta $i0 dummy]
+set right [list $i0 $tb $tb $ta $tb $ta $cp dummy]
+set top [matched_row tail [expr {$top - 1.0}] [list $left $right] vss {vss isn tail_a tail_b vcp}]
 
 # spine lines and ports
 foreach net $nets {
     set low [tcl::mathfunc::min {*}$reach($net)]
     set high [tcl::mathfunc::max {*}$reach($net)]
-    rect metal1 [expr {$spine($net) - 0.15}] [expr {$low - 0.19}] [expr {$spine($net) + 0.15}] [expr {$high + 0.19}]
+    set side [expr {[spine_width $net] / 2.0}]
+    rect metal1 [expr {$spine($net) - $side}] $low [expr {$spine($net) + $side}] $high
 }
 foreach port {z vrz xm xp isn isp vdd vss} {
-    set high [tcl::mathfunc::max {*}$reach($port)]
-    box values [expr {$spine($port) - 0.15}] [expr {$high - 0.15}] [expr {$spine($port) + 0.15}] [expr {$high + 0.15}]
+    set high [expr {[tcl::mathfunc::max {*}$reach($port)] - 0.19}]
+    set side [expr {[spine_width $port] / 2.0}]
+    box values [expr {$spine($port) - $side}] [expr {$high - 0.15}] [expr {$spine($port) + $side}] [expr {$high + 0.15}]
     label $port c metal1
     port make
 }
