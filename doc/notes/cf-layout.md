@@ -64,3 +64,5 @@ A pocket left out does not pass LVS: with XM3's pocket drawn without its deep n-
 ## Extracted figures
 
 The block measures 14,265 um2 in LVS (11,186 um2 before) and carries 975 fF of wiring capacitance in pex (716 fF before), most of it on the wider `vss` and `vdd` (`signoff run signoff/loncaf_core.toml -j 2` at commit `dd28597`, which passed).
+
+With the whole drawn core extracted from commit `dd28597` and the bias bank and wake-up network as schematic, the whole-circuit `trim` bench at tt picks code 3 with f0 0.9659 MHz and Q 0.784 (`signoff sim signoff/loncaf.toml trim --corner tt`), against 0.966 MHz and 0.776 in the README's CI run. Q rises by about 0.008 at all five corners of the same passing core run (0.726 to 0.829). The `headroom` bench at tt gives a least margin of 56.8 mV, on XMNO at code 0 with 10 uA in and 10 uA pushed into z (`signoff sim signoff/loncaf.toml headroom --corner tt`), against 58.1 mV in the README.
