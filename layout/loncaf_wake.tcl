@@ -79,8 +79,8 @@ proc place {name x y} {
 }
 
 # Rails are wide enough for under 1 mV of drop at the replicas' full current
-proc spine_width {net} { return [expr {$net in {vdd vss rep_vdd} ? 2.0 : 0.3}] }
-proc bus_width {net} { return [expr {$net in {vdd vss rep_vdd} ? 1.0 : 0.32}] }
+proc spine_width {net} { return [expr {$net in {vdd vss rep_vdd} ? 3.0 : 0.3}] }
+proc bus_width {net} { return [expr {$net in {vdd vss rep_vdd} ? 2.0 : 0.32}] }
 
 # spines, left of every row
 set nets {vdd vss rep_vdd vrf vrz ibp ibn rep_en clamp rep rep_b clamp_b clamp_on nbias pbias
@@ -118,12 +118,12 @@ proc channel {nets top} {
     return [list $buses [expr {$y - 0.3}]]
 }
 
-# metal1 drop from a stripe or ring side to its bus, two cuts on a wide bus
+# metal1 drop from a stripe or ring side to its bus, three cuts on a rail
 proc drop {x y_from buses net} {
     set y [dict get $buses $net]
     set half [expr {[bus_width $net] / 2}]
     if {$half > 0.3} {
-        set cuts [list [expr {$y + $half - 0.16}] [expr {$y - $half + 0.16}]]
+        set cuts [list [expr {$y + $half - 0.16}] $y [expr {$y - $half + 0.16}]]
     } else {
         set cuts [list $y]
     }
