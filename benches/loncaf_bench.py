@@ -296,6 +296,26 @@ def bench_power_on(env):
     return figures
 
 
+STEP_CODES = ((0, 7), (3, 4))
+
+
+def bench_trim_step(env):
+    """The code stepped from a to b and back, at 10 uA in, from the operating point of code a."""
+    figures = {}
+    for code_a, code_b in STEP_CODES:
+        bits = " ".join(f"a_b{bit}={(code_a >> bit) & 1} b_b{bit}={(code_b >> bit) & 1}" for bit in range(3))
+        name = f"trim_step_{code_a}{code_b}"
+        folder = run_deck(env, name, deck_text("trim_step"), trim_params(code_a) + f"\n.param {bits}")
+        (folder / "trim_step.raw").replace(folder / f"{name}.raw")
+        time, traces = rawfile.read(folder / f"{name}.raw", ["i(v.xadc.vread)"])
+        current = traces["i(v.xadc.vread)"]
+        for start, label in ((2e-6, f"{code_a}to{code_b}"), (62e-6, f"{code_b}to{code_a}")):
+            step = settling.code_step(time, current, start, start + 60e-6, 200e-9)
+            for key, value in step.items():
+                figures[f"{key}_{label}"] = value
+    return figures
+
+
 def bench_top(env):
     code, params = searched(env)
     folder = run_deck(env, "top", deck_text("top"), params)
@@ -479,7 +499,8 @@ TONE_START = 6e-6
 TONE_PEAK = 5e-6
 
 BENCHES = {"trim": bench_trim, "dc": bench_dc, "noise": bench_noise, "thd": bench_thd, "loop": bench_loop,
-           "wake": bench_wake, "power_on": bench_power_on, "top": bench_top, "supply": bench_supply, "headroom": bench_headroom}
+           "wake": bench_wake, "power_on": bench_power_on, "trim_step": bench_trim_step,
+           "top": bench_top, "supply": bench_supply, "headroom": bench_headroom}
 
 
 def main(argv):

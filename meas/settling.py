@@ -79,3 +79,28 @@ def power_on(time, out, vdd, vdd_ok, bias_en, ready, vdd_final):
         "drift_last_10us_na": drift * 1e9,
         "out_final_ua": final * 1e6,
     }
+
+
+def code_step(time, out, start, end, band):
+    """Glitch, settling into a band and slow drift of the output after a trim step at start.
+
+    The level before the step is the mean of the microsecond before it and the
+    final level the mean of the last microsecond before end. The glitch is the
+    largest distance from the level before, the settling time the time after
+    start until the output stays within band of the final level, and the drift
+    the change from 5 us after the step to end.
+    """
+    time = np.asarray(time, dtype=float)
+    out = np.asarray(out, dtype=float)
+    if time[0] > start - 1e-6 or time[-1] < end - 1e-9:
+        raise ValueError("waveform does not cover the step")
+    before = float(np.mean(out[(time >= start - 1e-6) & (time < start)]))
+    final = float(np.mean(out[(time >= end - 1e-6) & (time < end)]))
+    window = (time >= start) & (time < end)
+    deviation = out[window] - before
+    glitch = float(deviation[np.argmax(np.abs(deviation))])
+    inside = (time < end)
+    settle = settle_time(time[inside], out[inside], final, band, start)
+    early = float(np.interp(start + 5e-6, time, out))
+    return {"glitch_na": glitch * 1e9, "settle_us": settle * 1e6, "drift_na": (final - early) * 1e9,
+            "shift_na": (final - before) * 1e9}
