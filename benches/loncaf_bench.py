@@ -117,21 +117,38 @@ def deck_text(name):
 
 # trim search
 
-def trim_search(env):
-    """Fits the output response at every code; returns (chosen code, {code: fit})."""
+def trim_search(env, required=True):
+    """Fits the output response at every code; returns (chosen code, {code: fit}).
+
+    A code whose response is no low-pass biquad is an error. Where the bench
+    needs the code only as a setting (required=False), such codes are left out
+    of the search, and with none left the nominal code is used and logged, so
+    that the bench still measures what it exists for.
+    """
     folder = run_deck(env, "trim", deck_text("trim"), trim_params(0))
     fits = {}
+    misses = []
     for code in CODES:
         freq, traces = rawfile.read(folder / f"trim_{code}.raw", ["i(v.xadc.vread)"])
-        fits[code] = response.fit_lowpass(freq, traces["i(v.xadc.vread)"])
+        try:
+            fits[code] = response.fit_lowpass(freq, traces["i(v.xadc.vread)"])
+        except ValueError as error:
+            misses.append(code)
+            log(f"code {code}: {error}")
+            continue
         log(f"code {code}: f0 {fits[code]['f0'] / 1e6:.4f} MHz, Q {fits[code]['q']:.4f}, "
             f"gain {fits[code]['gain']:.4f}, pole {fits[code]['fp'] / 1e6:.2f} MHz, "
-            f"zero {fits[code]['fz'] / 1e6:.2f} MHz, "
-            f"fit error {fits[code]['rms_error']:.2e}")
-    code = response.nearest_code({c: fit["f0"] for c, fit in fits.items()}, TARGET_F0)
+            f"zero {fits[code]['fz'] / 1e6:.2f} MHz, fit error {fits[code]['rms_error']:.2e}")
+    if misses and required:
+        raise BenchError(f"codes {misses} give no low-pass response")
     rest = rest_levels((folder / "trim.log").read_text())
+    if fits:
+        code = response.nearest_code({c: fit["f0"] for c, fit in fits.items()}, TARGET_F0)
+    else:
+        code = NOMINAL_CODE
+        log(f"no code gives a low-pass response, the bench runs at code {code}")
     for c in CODES:
-        fits[c]["rest"] = rest[c]
+        fits.setdefault(c, {})["rest"] = rest[c]
     return code, fits
 
 
@@ -147,7 +164,7 @@ def rest_levels(log_text):
 
 def searched(env):
     """Trim code by the search, and the deck parameters for it."""
-    code, fits = trim_search(env)
+    code, fits = trim_search(env, required=False)
     return code, trim_params(code, fits[code]["rest"])
 
 

@@ -169,3 +169,124 @@ T7. Their figures were measured on the schematic outside CI.
      - The loop bench types its open-loop top from ``ip/loncaf.spice``,
        so the loop measured is the top's with every load.
      - ``loop`` at every corner
+
+A review of the drawn core, the fitter, the measurement tests and the
+datasheet against a clean-clone CI run added cases U1 to U12. Each was found
+on the landed commit outside CI. The figures under "Covered by" come from the
+CI run named in the README unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 30 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - U1
+     - In a fresh clone under a folder whose name has capitals, ``make``
+       stops in the ``top`` bench, because ngspice lower-cases the
+       ``d_cosim`` path of the compiled sequencer.
+     - blocks set-up
+     - The bench script copies the program into each run folder, and the
+       decks name it by a lowercase relative path
+       (``doc/notes/cosim-lowercase-path.md``).
+     - ``make`` in a fresh clone under ``/tmp/Loncaf Review``-style folders
+       with capitals, with an empty HOME (@@U1)
+   * - U2
+     - ``out_of_reach`` of ``dc_offset_mismatch`` listed sentences, which
+       signoff refuses, and the pending text counted attempts that the
+       list did not hold.
+     - blocks release
+     - Three record files under ``doc/records/``, one for each attempt,
+       listed by path. ``signoff/pending`` gives the shipped figure, the
+       best attempt and which attempts fail a limit.
+     - ``signoff run signoff/loncaf.toml`` shows the row open with no error
+   * - U3
+     - Only 13 of the follower's 70 tap islands were wired, and 29 of its
+       diffusions lay over 15 um from a wired tap (worst 72 um).
+     - risks latch-up
+     - Every ring of every block is wired to its rail.
+       ``scripts/tap_distance.py`` reads the GDS.
+     - @@U3
+   * - U4
+     - The follower's translinear quad was not matched as drawn (M1 and M4
+       4.93 um apart, M2 and M3 15.6 um apart), while the README called it
+       common-centroid.
+     - risks f0 and Q
+     - XM1 and XM4 in the order 1 4 4 1 between dummies, XM2 and XM3 in
+       three mirrored deep n-well pockets (2, 3 3, 2), and each cascode
+       pair split on one centroid (``doc/notes/cf-layout.md``).
+     - ``scripts/centroids.py``: 0.000 um for both pairs and both cascode
+       pairs; ``trim`` extracted @@U4
+   * - U5
+     - The OTA's tail copies were drawn ABABABABAB, their centroids
+       5.72 um apart.
+     - minor
+     - Tails and diodes on one centroid in a row of 15 places with a dummy
+       at its centre (``doc/notes/ota-layout.md``).
+     - ``scripts/centroids.py``: 0.000 um
+   * - U6
+     - Every spine was 0.32 um metal1, and the OTA's vss spine dropped a
+       few mV at about 110 uA.
+     - risks headroom row
+     - Supply spines and buses of every block widened for under 1 mV at
+       full current, with the estimate in each layout note (worst 0.79 mV,
+       OTA at ff_hot).
+     - hand estimates from the drawn lengths and the ``rails`` block bench
+       (``benches/blocks/loncaf_rails.toml``)
+   * - U7
+     - Nothing kept chip-level fill off the MIM array, whose metal3 covers
+       84% and metal4 77%.
+     - risks f0 on the chip
+     - A ``fillblock`` over the whole array. Magic extracts the array with
+       less wiring capacitance under it, and loses the 24 fF from ``f`` to
+       ``z`` (``doc/notes/caps-layout.md``).
+     - ``scripts/metal_density.py``; densities in the datasheet
+   * - U8
+     - The fit had no zero for the responses' right-half-plane zero at 12
+       to 23 MHz, so f0 read about 1% high, and its error was never
+       bounded.
+     - risks f0 rows
+     - The fitted model has one real zero in either half-plane, and a fit
+       error over 5e-3 is an error (``doc/notes/fit-zero.md``).
+     - ``tests/test_response.py`` (zeros at plus and minus 15 and 22 MHz
+       and 40 MHz, a Butterworth times a 3 MHz biquad that must fail)
+   * - U9
+     - 23 of 38 slips planted in the measurement code were caught. Edges
+       after a time, THD on the last periods, the headroom selection and
+       the tie rule had no test, and the Q tests built their reference
+       with the code under test.
+     - risks every figure
+     - The headroom selection moved into ``meas/headroom.py``. New tests
+       with several edges in both directions, a tone with a start-up
+       transient, unequal margins in both orders, the tie in both
+       orders, and an analytic reference written out as polynomials.
+     - ``tests/`` (@@U9 cases)
+   * - U10
+     - With ``vdd`` ramping 0 to 1.62 V in 10 us and ``rst_n`` high, the
+       sequencer counted during the ramp and ``ready`` rose with the output
+       near zero.
+     - blocks the meaning of ready
+     - A vdd-good detector in the macro (``loncaf_vdet``) holds the
+       sequencer in reset through ``vdd_ok`` (``doc/notes/vdet-threshold.md``).
+       The datasheet gives the power-up rule.
+     - ``power_on`` row at ss_cold and ff_hot (@@U10); ``logic`` bench
+       drops ``vdd_ok`` at every cycle of a wake
+   * - U11
+     - Changing the trim pins while running gives a glitch of some hundred
+       nA and a slow drift through the ``vrz`` filter, while the datasheet
+       called the code static.
+     - risks accuracy on re-trim
+     - The figures and a rule are published: change the code through a
+       power-down cycle where full accuracy is needed.
+     - ``trim_step`` bench at every corner (@@U11)
+   * - U12
+     - The datasheet left out ``vccd`` equal to ``vdd``, the ADC side's
+       compliance, the ``iref`` tolerance, the reading over range, the
+       views that ship and what DRC leaves out, and the README gave 19
+       cycles from release to ``ready``.
+     - datasheet
+     - Added, and 18 cycles (1.8 us).
+     - read against the CI run

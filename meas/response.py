@@ -39,7 +39,7 @@ def fit_lowpass(freq, response, max_error=MAX_FIT_ERROR):
     if crossing.size == 0:
         raise ValueError("response never reaches -90 degrees")
     f0_start = freq[crossing[0]]
-    q_start = max(abs(response[crossing[0]] / gain0), 0.3)
+    q_start = min(max(abs(response[crossing[0]] / gain0), 0.3), 10.0)
     w_start = 2 * np.pi * f0_start
 
     # The zero enters as its time constant in units of 1/w_start, so that no

@@ -16,11 +16,14 @@ Vrep re 0 0
 Rrep re rep_en 1k
 Vclamp cl 0 0
 Rclamp cl clamp 1k
+Vpd pds 0 0
+Rpd pds pd 1k
 Vmid mid 0 {vdd/2}
 
 * f held, z ramped from the low to the high end in 40 us, slow against every pole of the core
 Vf in 0 {vf_rest}
-Xdut vdd 0 in out iref trim0 trim1 trim2 bias_en rep_en clamp z loncaf_probe
+Xdut vdd 0 in out iref trim0 trim1 trim2 bias_en rep_en clamp pd vdd_ok z loncaf_probe
+Cok vdd_ok 0 5f
 Vz z 0 pwl(0 {vz_rest} 2u {vz_rest} 12u {vz_rest-span} 52u {vz_rest+span})
 Xadc out mid 0 adc_model
 

@@ -71,7 +71,7 @@ A few choices differ from the first plan, each for a reason met in simulation
   its own tail, which halves the compression of gm at plus or minus 10 uA
   (block bench `ota`, schematic).
 - The sequencer gates its own clock with `pd`, so its flops draw nothing in
-  power-down. It raises `ready` 19 cycles (1.9 us) after releasing the clamps,
+  power-down. It raises `ready` 18 cycles (1.8 us) after releasing the clamps,
   which lets the release transient settle first.
 - The reference is cut off at `iref` by a series pfet in power-down, so a
   reference fed from a supply draws nothing there.

@@ -20,13 +20,7 @@ The l 0.15 devices (XHEAD and the clamp nfets) are single-finger units. With two
 
 The source-tied nfets (XFN2, XFN3, XZN2, XZN3) sit in four isolated p-wells, each drawn with `sky130::deep_nwell_draw` around the group and 7 um from the next pocket. The n+ tap of each pocket ring is wired on its left side to `vdd`. The p+ ring of each group is its body and is strapped in metal1 along its top side to the group's source through the left dummy. The source-tied pfets (XFP1, XFP4, XZP1, XZP4) each have their own n-well on their source in the same way. The extracted netlist has XFN2's body on `f_ngate`, XFN3's and XFP4's on `f_out`, XFP1's on `f_pgate`, and the same for z, so none of the sources is on the substrate.
 
-Every guard ring is contacted to metal1. In the matched rows a rail on the top side of the ring runs out to the spine, and each single drops the left side of its ring to its body bus. `scripts/tap_distance.py` reads the GDS with KLayout, takes a tap as wired when its contacts reach local interconnect carrying an mcon under metal1, and measures every point of every diffusion against the wired taps of the other type. It finds no unwired tap in this block and a largest distance of 1.62 um, at the nmos follower units (5 um wide) in the pockets.
-
-```
-$PYTHON_EXE scripts/tap_distance.py build/layout/loncaf_wake.gds
-```
-
-The same reader gives 4.29 um and no unwired tap on `loncaf_ota`. On `loncaf_cf` it finds 57 taps without metal and a largest distance of 50.2 um, because there only the first unit of each row has its ring contacted.
+Every guard ring is contacted to metal1. In the matched rows a rail on the top side of the ring runs out to the spine, and each single drops the left side of its ring to its body bus. `scripts/tap_distance.py` finds all 46 tap islands wired and a largest diffusion-to-wired-tap distance of 0.34 um (`$PYTHON_EXE scripts/tap_distance.py build/layout/loncaf_wake.gds`, on the GDS that `make` builds).
 
 ## Rails
 
