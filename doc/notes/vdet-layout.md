@@ -59,7 +59,7 @@ With the detector extracted, the whole-circuit benches give these figures (`sign
 | power_on, tt | vdd at the rise of `bias_en`, V | 1.4941 | 1.4761 |
 | power_on, tt | `ready` after the end of the ramp, us | 2.40 | 2.30 |
 | power_on, tt | largest error after `ready`, % | 0.0352 | 0.0349 |
-| supply, ff_hot | power-down current, uA | 0.2431 | not run (0.24 in the schematic) |
+| supply, ff_hot | power-down current, uA | 0.2431 | not run |
 
 The rise of `vdd_ok` comes 11.5 mV later on the 10 us ramp of the bench, although the static threshold is lower. Two standalone runs of the detector alone at tt (schematic and extracted side by side, not a signoff bench) separate the two effects:
 
@@ -69,7 +69,7 @@ The rise of `vdd_ok` comes 11.5 mV later on the 10 us ramp of the bench, althoug
 | 200 us | 1.4211 | 1.4150 |
 | 10 us | 1.4372 | 1.4430 |
 
-The static threshold drops 7.8 mV. Most of it, 6.0 mV, comes from XSD being extracted as two devices of W 5 where the schematic has one of W 10 with nf = 2, which the models do not treat as equal (the schematic with XSD written as two W 5 devices gives 1.4121 V). The other 1.6 mV is the 1.7% higher resistance of the eight segments (the schematic with l = 406.9 gives 1.4165 V). On a fast ramp the extracted detector is about 80 ns slower. Near the threshold XCMP pulls `low` down with little more than XLOAD's current, so the 10 fF of wiring on `low` and the 11 fF on `sense` each take tens of nanoseconds to move, and at 0.18 V/us that is worth about 14 mV. Neither shift changes the order of the wake-up, and `ready` moves by one 100 ns clock period.
+The static threshold drops 7.8 mV. Most of it, 6.0 mV, comes from XSD being extracted as two devices of W 5 where the schematic has one of W 10 with nf = 2, which the models do not treat as equal (the schematic with XSD written as two W 5 devices gives 1.4121 V). The other 1.6 mV is the 1.7% higher resistance of the eight segments (the schematic with l = 406.9 gives 1.4165 V). On the 10 us ramp the extracted detector is about 80 ns slower alone and about 100 ns slower in the bench. Near the threshold XCMP pulls `low` down with little more than XLOAD's current, so the 10 fF of wiring on `low` and the 11 fF on `sense` each take tens of nanoseconds to move, and at 0.18 V/us that is worth about 14 mV. Neither shift changes the order of the wake-up, and `ready` moves by one 100 ns clock period.
 
 ## Failures met
 
