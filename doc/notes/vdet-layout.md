@@ -69,7 +69,7 @@ The rise of `vdd_ok` comes 11.5 mV later on the 10 us ramp of the bench, althoug
 | 200 us | 1.4211 | 1.4150 |
 | 10 us | 1.4372 | 1.4430 |
 
-The static threshold drops 7.8 mV. Most of it, 6.0 mV, comes from XSD being extracted as two devices of W 5 where the schematic has one of W 10 with nf = 2, which the models do not treat as equal (the schematic with XSD written as two W 5 devices gives 1.4121 V). The other 1.6 mV is the 1.7% higher resistance of the eight segments (the schematic with l = 406.9 gives 1.4165 V). On the 10 us ramp the extracted detector is about 80 ns slower alone and about 100 ns slower in the bench. Near the threshold XCMP pulls `low` down with little more than XLOAD's current, so the 10 fF of wiring on `low` and the 11 fF on `sense` each take tens of nanoseconds to move, and at 0.18 V/us that is worth about 14 mV. Neither shift changes the order of the wake-up, and `ready` moves by one 100 ns clock period.
+The static threshold drops 7.8 mV. Most of it, 6.0 mV, comes from XSD being extracted as two devices of W 5 where the schematic has one of W 10 with nf = 2, which the models do not treat as equal (the schematic with XSD written as two W 5 devices gives 1.4121 V). The other 1.6 mV is the 1.7% higher resistance of the eight segments (the schematic with l = 406.9 gives 1.4165 V). On the 10 us ramp the extracted detector is about 80 ns slower alone and about 100 ns slower in the bench. We think this is the wiring. Near the threshold XCMP pulls `low` down with little more than XLOAD's current, so the 10 fF on `low` and the 11 fF on `sense` each take tens of nanoseconds to move, and at 0.18 V/us 80 ns is worth about 14 mV. We have not checked this by a run without the wiring capacitance. Neither shift changes the order of the wake-up, and `ready` moves by one 100 ns clock period.
 
 ## Failures met
 
