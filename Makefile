@@ -15,7 +15,7 @@ DRAWN := loncaf_caps loncaf_ota loncaf_cf loncaf_wake loncaf_vdet
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 OSDI := build/model/loncaf.osdi
 
-.PHONY: all venv rtl generated layout model top-tt unit signoff test crossings drift model-records plots clean
+.PHONY: all venv rtl generated layout model top-tt unit signoff test crossings drift trim-step model-records plots clean
 
 all: rtl generated layout model top-tt
 
@@ -80,7 +80,11 @@ test: unit signoff
 
 # one-off runs at the range crossings, outside CI; results go to doc/crossings.md
 crossings: rtl layout venv
-	$(SIGNOFF) sim benches/crossings.toml trim headroom thd wake --samples 0
+	$(SIGNOFF) sim benches/crossings.toml trim headroom thd wake power_on --samples 0
+
+# trim pins stepped while running, at the five corners, outside CI; results go to doc/trim-step.md
+trim-step: rtl layout model venv
+	$(SIGNOFF) sim signoff/loncaf.toml trim_step --samples 0 --out build/runs/trim_step
 
 # records made with the model at tt, outside CI; results go to doc/model-records.md
 model-records: rtl layout model venv
