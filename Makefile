@@ -11,7 +11,7 @@ VVP := build/rtl/loncaf_seq.vvp
 SEQ_CELLS := build/generated/loncaf_seq_cells.spice
 HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := loncaf_caps loncaf_ota loncaf_cf
+DRAWN := loncaf_caps loncaf_ota loncaf_cf loncaf_bias
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 OSDI := build/model/loncaf.osdi
 
