@@ -157,10 +157,11 @@ set resistor_rows {
 }
 
 # Filter resistors as upright series segments joined alternately at top and
-# bottom, an even count so that both ends come out at the bottom
+# bottom, an even count so that both ends come out at the bottom, each under
+# its own cap
 set filters {
-    {XRFVRF 20 107.5 vrf_raw vrf}
-    {XRFVRZ 50 108 vrz_raw vrz}
+    {XRFVRF 50 43 vrf_raw vrf}
+    {XRFVRZ 72 75 vrz_raw vrz}
 }
 set caps {{XCFVRF 38 vrf} {XCFVRZ 59 vrz}}
 
@@ -227,7 +228,7 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 proc via {x y {metal1 0.19}} {
-    rect metal1 [expr {$x - $metal1}] [expr {$y - $metal1}] [expr {$x + $metal1}] [expr {$y + $metal1}]
+    rect metal1 [expr {$x - $metal1}] [expr {$y - 0.19}] [expr {$x + $metal1}] [expr {$y + 0.19}]
     rect metal2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
@@ -281,16 +282,31 @@ proc channel {nets top} {
     return [list $buses [expr {$y + 0.4}]]
 }
 
-# metal1 drop from a stripe or ring side to its bus; at l = 0.15 the via's
-# metal1 stays as wide as the cut to keep met1.2 to the next stripe's drop
+# Metal1 drop from a stripe or ring side to its bus. Where stripes are closer
+# than 0.9 um the via's metal1 is only as wide as the cut, to keep met1.2 to
+# the neighbouring drop, and reaches further along the drop for via.5a.
 proc drop {x y_from bus_y {metal1 0.19}} {
-    rect metal1 [expr {$x - 0.115}] [expr {$bus_y - $metal1}] [expr {$x + 0.115}] $y_from
+    rect metal1 [expr {$x - 0.115}] [expr {$bus_y - 0.19}] [expr {$x + 0.115}] $y_from
     via $x $bus_y $metal1
     if {![info exists ::far($bus_y)] || $x > $::far($bus_y)} { set ::far($bus_y) $x }
+    lappend ::vias($bus_y) $x
+}
+
+# vias of one bus closer than their pads allow are joined in both metals
+proc join_vias {y} {
+    if {![info exists ::vias($y)]} { return }
+    set xs [lsort -real $::vias($y)]
+    foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+        if {$b - $a < 0.8} {
+            rect metal1 $a [expr {$y - 0.19}] $b [expr {$y + 0.19}]
+            rect metal2 $a [expr {$y - 0.19}] $b [expr {$y + 0.19}]
+        }
+    }
 }
 
 proc spine_all {buses} {
     dict for {net y} $buses {
+        join_vias $y
         set x [expr {[info exists ::far($y)] ? $::far($y) : $::x_row}]
         to_spine $net $x $y
     }
@@ -308,7 +324,7 @@ proc units_at {x_left yc units buses} {
             lassign $run gate first last pitch
             set y_pad [expr {$yc + $::row_hh - 0.51}]
             rect metal1 [expr {$first - $pitch / 2 + 0.165}] [expr {$y_pad - 0.115}] [expr {$last + $pitch / 2 - 0.165}] [expr {$y_pad + 0.115}]
-            drop $first $y_pad [dict get $buses $gate]
+            drop $first $y_pad [dict get $buses $gate] [expr {$pitch < 0.9 ? 0.13 : 0.19}]
             set run {}
         }
         if {$role eq "end"} { break }
@@ -321,8 +337,9 @@ proc units_at {x_left yc units buses} {
             rect metal1 [expr {$x - $pitch / 2 - 0.115}] [expr {$yc - $hh + 0.505}] [expr {$x + $pitch / 2 + 0.115}] [expr {$yc + $hh + 0.145}]
         } else {
             lassign $role drain source gate
-            drop [expr {$x - $pitch / 2}] [expr {$yc - $hh + 0.6}] [dict get $buses $drain]
-            drop [expr {$x + $pitch / 2}] [expr {$yc - $hh + 0.6}] [dict get $buses $source]
+            set narrow [expr {$pitch < 0.9 ? 0.13 : 0.19}]
+            drop [expr {$x - $pitch / 2}] [expr {$yc - $hh + 0.6}] [dict get $buses $drain] $narrow
+            drop [expr {$x + $pitch / 2}] [expr {$yc - $hh + 0.6}] [dict get $buses $source] $narrow
             if {[llength $run]} { lset run 2 $x } else { set run [list $gate $x $x $pitch] }
         }
         set x [expr {$x + $hw}]
@@ -346,6 +363,7 @@ proc unit_row {x_centre top units rail} {
     }
     set yc [expr {$top - $::row_hh}]
     set x_left [expr {$x_centre - $width / 2}]
+    if {$x_left - 1.0 < $::x_row} { error "row of [format %.1f $width] um reaches the spines" }
     lassign [channel $nets [expr {$yc - $::row_hh - 0.3}]] buses bottom
     set x_right [units_at $x_left $yc $units $buses]
     set y_rail [expr {$yc + $::row_hh}]
@@ -415,7 +433,7 @@ proc pattern {counts rows} {
 }
 
 # a matched grid, each row centred and ended by dummies
-set x_centre [expr {$x_row + 90.0}]
+set x_centre [expr {$x_row + 62.0}]
 proc grid {top rows rail devices} {
     set counts [dict create]
     foreach device $devices {
@@ -447,7 +465,7 @@ proc single {item x_left bottom buses} {
     place $key $x $yc
     for {set k 0} {$k <= $nf} {incr k} {
         set xs [expr {$x + ($k - $nf / 2.0) * $pitch}]
-        drop $xs [expr {$yc - $hh + 0.6}] [dict get $buses [expr {$k % 2 ? $source : $drain}]] [expr {$pitch < 0.6 ? 0.13 : 0.19}]
+        drop $xs [expr {$yc - $hh + 0.6}] [dict get $buses [expr {$k % 2 ? $source : $drain}]] [expr {$pitch < 0.9 ? 0.13 : 0.19}]
     }
     set y_pad [expr {$yc + $hh - 0.51}]
     set x_out [expr {$x + $hw + 0.5}]
@@ -581,43 +599,36 @@ proc via3 {x y} {
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
-# MIM with the top plate taken down from its bottom edge and the bottom plate
-# from a metal3 tab at its lower left, both to the channel below
-proc mim {x top size net buses} {
+# MIM centred on xc under top. The top plate comes down in metal4 to a via3
+# clear of the bottom plate, and both plates reach their buses in metal3, so
+# the cap can lie over the filter resistor.
+proc mim {xc top size net buses} {
     set key [make cap_mim_m3_1 w $size l $size wmax $size lmax $size]
-    set hw [expr {$size / 2.0 + 1.0}]
+    set hw [expr {$size / 2.0 + 0.93}]
     set hh [expr {$size / 2.0 + 0.2}]
-    set xc [expr {$x + $hw}]
     set yc [expr {$top - $hh}]
     place $key $xc $yc
     set plate_bottom [expr {$yc - $size / 2.0 + 0.195}]
-    set y3 [expr {$yc - $hh - 1.0}]
+    set y3 [expr {$yc - $hh - 1.8}]
     rect metal4 [expr {$xc - 1.0}] [expr {$y3 - 0.25}] [expr {$xc + 1.0}] $plate_bottom
     via3 $xc $y3
-    rect metal3 [expr {$xc - 0.25}] [expr {$y3 - 1.25}] [expr {$xc + 0.25}] $y3
-    via2 $xc [expr {$y3 - 1.0}]
-    rect metal2 [expr {$xc - 0.19}] [expr {$y3 - 2.0}] [expr {$xc + 0.19}] [expr {$y3 - 1.0}]
-    via $xc [expr {$y3 - 2.0}]
-    drop $xc [expr {$y3 - 2.0}] [dict get $buses $net]
-    set xb [expr {$xc - $hw + 1.5}]
-    rect metal3 [expr {$xc - $hw}] [expr {$y3 - 1.25}] [expr {$xc - $hw + 3.0}] [expr {$yc - $hh + 0.1}]
-    via2 $xb [expr {$y3 - 1.0}]
-    rect metal2 [expr {$xb - 0.19}] [expr {$y3 - 2.0}] [expr {$xb + 0.19}] [expr {$y3 - 1.0}]
-    via $xb [expr {$y3 - 2.0}]
-    drop $xb [expr {$y3 - 2.0}] [dict get $buses vss]
-    return [expr {$xc + $hw + 4.0}]
+    foreach {x bus y_from} [list $xc [dict get $buses $net] $y3 [expr {$xc - $hw + 0.5}] [dict get $buses vss] [expr {$yc - $hh + 0.1}]] {
+        rect metal3 [expr {$x - 0.25}] [expr {$bus - 0.25}] [expr {$x + 0.25}] $y_from
+        via2 $x $bus
+        if {$x > $::far($bus)} { set ::far($bus) $x }
+    }
 }
 
 # rows, top down: pmos logic and switches, pmos mirrors, nmos mirrors, nmos
 # logic and switches, short resistors, the reference diodes and the filters
 set top 0.0
-set top [singles $top $pmos_singles 150.0]
+set top [singles $top $pmos_singles 115.0]
 foreach {name rows rail devices} $grids {
     if {$rail eq "vss" && ![info exists nmos_top]} { set nmos_top [set top [expr {$top - 3.0}]] }
     puts "grid $name"
     set top [grid [expr {$top - 1.0}] $rows $rail $devices]
 }
-set top [singles [expr {$top - 1.0}] $nmos_singles 150.0]
+set top [singles [expr {$top - 1.0}] $nmos_singles 115.0]
 foreach row $resistor_rows { set top [resistors $top $row] }
 
 # vrz diodes as A | B | A, then the vrf pair as A | B | A with XTVRF between
@@ -639,14 +650,15 @@ set x [pocket_group [expr {$x_end + 7.0}] $yc $nlvt 5 2 1 vrf_raw vrf_low vrf_ra
 spine_all $buses
 set top [expr {$bottom - 3.0}]
 
-# filters and their caps on one channel
-lassign [channel {vss vrf_raw vrf vrz_raw vrz} [expr {$top - 115.0}]] buses bottom
+# filters with their caps over them, on one channel
+lassign [channel {vss vrf_raw vrf vrz_raw vrz} [expr {$top - 81.0}]] buses bottom
 set x [expr {$x_row + 1.0}]
 foreach item $filters cap $caps {
     lassign $item name count length a b
+    set x_left $x
     set x [filter $x $top $count $length $a $b $buses]
     lassign $cap name size net
-    set x [mim $x $top $size $net $buses]
+    mim [expr {($x_left + $x - 3.0) / 2}] [expr {$top - 0.5}] $size $net $buses
 }
 spine_all $buses
 
