@@ -84,6 +84,10 @@ set grids {
 # channels are drawn one finger a cell, because the generator puts their gate
 # pads alternately above and below.
 set pmos_singles {
+    {XHEADER pfet_01v8 5 0.15 1 vdd_mirror en_b vdd vdd}
+    {XHEADER pfet_01v8 5 0.15 1 vdd_mirror en_b vdd vdd}
+    {XHEADER pfet_01v8 5 0.15 1 vdd_mirror en_b vdd vdd}
+    {XHEADER pfet_01v8 5 0.15 1 vdd_mirror en_b vdd vdd}
     {XIEP1 pfet_01v8 0.84 1 1 en_b bias_en vdd vdd}
     {XIEP2 pfet_01v8 0.84 1 1 en en_b vdd vdd}
     {XIRP1 pfet_01v8 0.84 1 1 rep_b rep_en vdd vdd}
@@ -94,10 +98,6 @@ set pmos_singles {
     {XIT1P2 pfet_01v8 0.84 1 1 t1 t1_b vdd vdd}
     {XIT2P1 pfet_01v8 0.84 1 1 t2_b trim2 vdd vdd}
     {XIT2P2 pfet_01v8 0.84 1 1 t2 t2_b vdd vdd}
-    {XHEADER pfet_01v8 5 0.15 1 vdd_mirror en_b vdd vdd}
-    {XHEADER pfet_01v8 5 0.15 1 vdd_mirror en_b vdd vdd}
-    {XHEADER pfet_01v8 5 0.15 1 vdd_mirror en_b vdd vdd}
-    {XHEADER pfet_01v8 5 0.15 1 vdd_mirror en_b vdd vdd}
     {XSWREF pfet_01v8 6 0.35 1 iref en_b ref_top iref}
     {XSWREF pfet_01v8 6 0.35 1 iref en_b ref_top iref}
     {XSWREF pfet_01v8 6 0.35 1 iref en_b ref_top iref}
@@ -241,7 +241,7 @@ proc place {key x y {orientation ""}} {
 proc half {key} { return [lrange $::cells($key) 1 2] }
 
 # spine lines, left of every row; the rails are wide for a low drop
-set rails {vdd 5.0 vss 5.0 vdd_mirror 3.0}
+set rails {vdd 4.0 vss 6.0 vdd_mirror 4.0}
 set ports {iref trim0 trim1 trim2 bias_en rep_en ibp_cf ibn_cf isn_ota isp_ota ibp_rep ibn_rep ped vrf vrz vdd vss}
 set nets [list vdd vss vdd_mirror {*}[lrange $ports 0 end-2]]
 foreach {name rows rail devices} $grids {
@@ -258,7 +258,7 @@ foreach net $nets {
     set width [expr {[dict exists $rails $net] ? [dict get $rails $net] : 0.3}]
     set spine($net) [expr {$x_spine + $width / 2}]
     set spine_width($net) $width
-    set x_spine [expr {$x_spine + $width + 0.5}]
+    set x_spine [expr {$x_spine + $width + 0.4}]
     set reach($net) {}
 }
 set x_row [expr {$x_spine + 2.0}]
@@ -266,20 +266,30 @@ set x_row [expr {$x_spine + 2.0}]
 # metal2 from a point left to the spine, 0.3 um wide between vias
 proc to_spine {net x y} {
     set xs $::spine($net)
-    rect metal2 $xs [expr {$y - 0.15}] $x [expr {$y + 0.15}]
-    via $xs $y
+    set half [expr {[info exists ::bus_half($y)] ? $::bus_half($y) : 0.15}]
+    rect metal2 $xs [expr {$y - $half}] $x [expr {$y + $half}]
+    if {$half > 0.3} {
+        foreach dx {-0.5 0.5} { foreach dy {-0.4 0.4} { via [expr {$xs + $dx}] [expr {$y + $dy}] } }
+    } else {
+        via $xs $y
+    }
     lappend ::reach($net) $y
 }
 
-# channel of metal2 buses, first net nearest the top; returns {bus y} and the bottom
+# Channel of metal2 buses, first net nearest the top; returns {bus y} and the
+# bottom. Supply buses are 1.4 um wide, to keep their drop along a row small.
 proc channel {nets top} {
-    set y [expr {$top - 0.75}]
+    set y [expr {$top - 0.45}]
+    set half 0
     set buses {}
     foreach net $nets {
+        set previous $half
+        set half [expr {$net in {vdd vss vdd_mirror} ? 0.7 : 0.15}]
+        set y [expr {$y - $previous - $half - ($previous > 0 ? 0.5 : 0)}]
         dict set buses $net $y
-        set y [expr {$y - 0.8}]
+        set ::bus_half($y) $half
     }
-    return [list $buses [expr {$y + 0.4}]]
+    return [list $buses [expr {$y - $half - 0.25}]]
 }
 
 # Metal1 drop from a stripe or ring side to its bus. Where stripes are closer
@@ -631,16 +641,23 @@ foreach {name rows rail devices} $grids {
 set top [singles [expr {$top - 1.0}] $nmos_singles 115.0]
 foreach row $resistor_rows { set top [resistors $top $row] }
 
-# vrz diodes as A | B | A, then the vrf pair as A | B | A with XTVRF between
-# two pockets, all on one channel
+# vrz diodes as A | B | A, and below them the vrf pair as A | B | A with
+# XTVRF between two pockets
 lassign [half [unit $nlvt 20 0.5 {}]] hw hh
 set top [expr {$top - 3.0}]
 set yc [expr {$top - 2.0 - $hh}]
-lassign [channel {vdd vss vrz_raw vrz_low vrf_raw vrf_low} [expr {$yc - $hh - 3.2}]] buses bottom
+lassign [channel {vdd vss vrz_raw vrz_low} [expr {$yc - $hh - 3.2}]] buses bottom
 set x [expr {$x_row + 1.0}]
 set x [pocket_group $x $yc $nlvt 20 0.5 6 vrz_raw vrz_low vrz_raw $buses]
 set x [pocket_group $x $yc $nlvt 20 0.5 12 vrz_low vss vrz_low $buses]
 set x [pocket_group $x $yc $nlvt 20 0.5 6 vrz_raw vrz_low vrz_raw $buses]
+spine_all $buses
+set top [expr {$bottom - 3.0}]
+
+lassign [half [unit $nlvt 5 2 {}]] hw hh
+set yc [expr {$top - 2.0 - $hh}]
+lassign [channel {vdd vss vrf_raw vrf_low} [expr {$yc - $hh - 3.2}]] buses bottom
+set x [expr {$x_row + 1.0}]
 set x [pocket_group $x $yc $nlvt 5 2 1 vrf_raw vrf_low vrf_raw $buses]
 set dummy {vss vss vss}
 set row_hh [lindex [half [unit $nfet 3.3 1 {}]] 1]
@@ -668,7 +685,8 @@ foreach net $nets {
     set low [tcl::mathfunc::min {*}$reach($net)]
     set high [tcl::mathfunc::max {*}$reach($net)]
     set half_width [expr {$spine_width($net) / 2}]
-    rect metal1 [expr {$spine($net) - $half_width}] [expr {$low - 0.19}] [expr {$spine($net) + $half_width}] [expr {$high + 0.19}]
+    set end [expr {$half_width > 0.3 ? 0.6 : 0.19}]
+    rect metal1 [expr {$spine($net) - $half_width}] [expr {$low - $end}] [expr {$spine($net) + $half_width}] [expr {$high + $end}]
 }
 foreach port $ports {
     set high [tcl::mathfunc::max {*}$reach($port)]
