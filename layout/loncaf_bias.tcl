@@ -240,10 +240,10 @@ proc place {key x y {orientation ""}} {
 
 proc half {key} { return [lrange $::cells($key) 1 2] }
 
-# spine lines, left of every row; the rails are wide for a low drop
+# spine lines, left of every row; the supplies are wide for a low drop
 set rails {vdd 4.0 vss 6.0 vdd_mirror 4.0}
 set ports {iref trim0 trim1 trim2 bias_en rep_en ibp_cf ibn_cf isn_ota isp_ota ibp_rep ibn_rep ped vrf vrz vdd vss}
-set nets [list vdd vss vdd_mirror {*}[lrange $ports 0 end-2]]
+set nets [lrange $ports 0 end-2]
 foreach {name rows rail devices} $grids {
     foreach device $devices {
         foreach net [lrange $device 2 4] { if {$net ni $nets} { lappend nets $net } }
@@ -252,7 +252,8 @@ foreach {name rows rail devices} $grids {
 foreach item [concat $pmos_singles $nmos_singles] {
     foreach net [lrange $item 5 8] { if {$net ni $nets} { lappend nets $net } }
 }
-lappend nets vrf_low vrz_low
+# the supplies nearest the rows, for short supply buses
+set nets [concat [lsearch -all -inline -not -regexp $nets {^(vdd|vss|vdd_mirror)$}] vrf_low vrz_low vdd vdd_mirror vss]
 set x_spine 0.0
 foreach net $nets {
     set width [expr {[dict exists $rails $net] ? [dict get $rails $net] : 0.3}]
