@@ -264,7 +264,8 @@ foreach net $nets {
 }
 set x_row [expr {$x_spine + 2.0}]
 
-# metal2 from a point left to the spine, 0.3 um wide between vias
+# metal2 from a point left to the spine, as wide as its bus, with four vias
+# onto a supply spine
 proc to_spine {net x y} {
     set xs $::spine($net)
     set half [expr {[info exists ::bus_half($y)] ? $::bus_half($y) : 0.15}]
@@ -452,9 +453,9 @@ proc grid {top rows rail devices} {
         dict set counts $name $count
         set role($name) [list [unit {*}$unit] [list $drain $source $gate]]
     }
-    set role(spare) [list [lindex $role([lindex $devices 0 0]) 0] dummy]
+    set dummy [list [lindex $role([lindex $devices 0 0]) 0] dummy]
+    set role(spare) $dummy
     foreach names [pattern $counts $rows] {
-        set dummy [list [lindex $role([lindex $devices 0 0]) 0] dummy]
         set units [list $dummy]
         foreach name $names { lappend units $role($name) }
         lappend units $dummy
