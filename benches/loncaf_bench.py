@@ -427,14 +427,20 @@ def headroom_figures(log_text, devices, cases):
             if key not in values:
                 raise BenchError(f"no operating point for {node} in case {index}")
             ranges[node].append(values[key])
+        # A drawn device is split into units, so its idle test takes the
+        # current of all units of the same schematic device together.
+        total = {}
+        for block, instance, name in devices:
+            if (index, f"@{name}[id]") not in values:
+                raise BenchError(f"no operating point for {name} in case {index}")
+            total[(block, instance)] = total.get((block, instance), 0.0) + abs(values[(index, f"@{name}[id]")])
         for block, instance, name in devices:
             try:
                 vds = values[(index, f"@{name}[vds]")]
                 vdsat = values[(index, f"@{name}[vdsat]")]
-                drain = values[(index, f"@{name}[id]")]
             except KeyError:
                 raise BenchError(f"no operating point for {name} in case {index}") from None
-            if abs(drain) < IDLE_CURRENT or instance.startswith(SWITCH_PREFIXES) or instance.endswith("off"):
+            if total[(block, instance)] < IDLE_CURRENT or instance.startswith(SWITCH_PREFIXES) or instance.endswith("off"):
                 continue
             margin = abs(vds) - abs(vdsat)
             if least is None or margin < least[0]:

@@ -73,7 +73,26 @@ The block measures 193.1 by 673.0 um, 129,972 um2 in LVS, and carries 9,349 fF o
 
 The area is about 3.5 times the 36,600 um2 that `scripts/area_estimate.py` gave. Every row has its own channel of buses and every unit its own ring, so channels and rings take most of it. Sharing one channel between two facing rows, and multi-finger units where the counts allow, would be the next steps if the area matters.
 
-FIGURES
+The whole-circuit benches at tt were run twice on the same tree, once with the bank extracted (`signoff sim signoff/loncaf.toml trim dc noise wake headroom --corner tt --samples 0`) and once with its schematic in its place (the same configuration without the bank's `layout` key). The follower, the OTA and the capacitor array are extracted in both, and the wake-up network is a schematic. The schematic column reproduces the README's extracted tt column.
+
+| Figure at tt | Bank schematic | Bank extracted |
+|---|---|---|
+| trim code chosen | 3 | 3 |
+| f0 after trim, MHz | 0.9665 | 0.9634 |
+| Q | 0.7762 | 0.7785 |
+| largest f0 step between codes, % | 8.66 | 8.66 |
+| level of `in` at rest, code 0 and code 7, V | 0.685, 0.759 | 0.685, 0.759 |
+| input-referred noise, 10 kHz to 1 MHz, nA rms | 10.51 | 10.52 |
+| reference to input transfer at 1 MHz | 1.108 | 1.085 |
+| wake-up, pd fall to ready, us | 4.20 | 4.20 |
+| output within 1% from pd fall, us | 3.49 | 3.52 |
+| largest error after ready, % of final | 0.123 | 0.120 |
+| output offset, nA | -15.07 | -15.07 |
+| DC gain | 0.9990 | 0.9990 |
+| level of `iref`, V | 0.970 | 0.970 |
+| least saturation margin, mV | 58.1 | 58.1 |
+
+Every DC current in the bank and the core agrees within 0.01% between the two runs (headroom bench operating points), so what moved is capacitance. The pedestal's output `ped` is the `f` node, and its 66 fF of wiring adds about 0.6% to C1. That lowers f0 by 0.32% at every code and raises Q by 0.3%, as f0 and Q go with C1 to the power -1/2 and +1/2. The wiring on the reference nodes lowers the reference's transfer to the input at 1 MHz from 1.108 to 1.085, and the 397 fF on `pmaster_gate` and the extra load on the references delay the output's settling by 36 ns, well inside the time to `ready`. The least margin is still the follower's XMNO. Inside the bank it is XPM with 84.3 mV at code 0 and no input, in both runs.
 
 ## Failures met
 
@@ -84,6 +103,7 @@ FIGURES
 | DRC, both decks | m1.2 and m2.2 (60 and 30 in KLayout, 270 and 60 in Magic) | in the l = 0.5 rows the gate's via pad sat 0.09 um from the next stripe's drop, and in the diodes and pocket dummies three vias of one bus 0.395 um apart left 0.015 um notches | vias where stripes are closer than 0.9 um keep their metal1 as wide as the cut, and vias of one bus closer than 0.8 um are joined in both metals |
 | DRC, both decks | capm.2b_a (2 in KLayout), capm.11 (12 in Magic) | the top plate's via3 pad 0.75 um from the bottom plate | the via3 sits 1.8 um below the bottom plate's edge |
 | LVS | `t2` and `t2_b` merged into `vss` | the widest grid rows, once centred further left, put their ring's via onto the spine lines of `t2` and `t2_b` | the grids are centred 62 um right of the spines, and the script stops if a row reaches them |
+| headroom bench | same least margin, but 72 devices judged against 92 with the schematic | the idle test compared each unit's current with 0.5 uA, and the bank's single-finger units carry 0.36 uA each in XPM at code 0, so 20 of its devices dropped out without a word | the test now adds up the units of each schematic device first; on the same operating points both runs then judge 92 devices with equal margins |
 | DRC, both decks | m1.3ab / met1.3b (10 and 40) and met1.2 (70) | the 2 by 2 via arrays of the supply buses stood 0.4 um beyond the ends of the wide spines | wide spines run 0.6 um past their last bus |
 
 All DRC and LVS results are from `signoff run signoff/loncaf_core.toml --only drc,lvs,pex`. Both DRC decks are clean and LVS matches; antenna rules are not run and wiring resistance is not extracted (parasitics "c").
