@@ -1,6 +1,6 @@
 # Bias bank layout
 
-`layout/loncaf_bias.tcl` draws the bias bank from the kit's generated devices in the manner of the OTA and the follower. Every matched group is a grid of single-finger units, each row ended by a dummy on its rail. The units of a row abut so that their guard rings merge, gates are contacted on the top pads, and source and drain stripes drop in metal1 to a channel of metal2 buses under the row. Each bus runs left to a metal1 spine line of its net, where the rows join and the ports are labelled. Only metal1 and metal2 carry signals; the MIM caps use metal3 and metal4.
+`layout/loncaf_bias.tcl` draws the bias bank from the kit's generated devices in the manner of the OTA and the follower. Every matched group is a grid of single-finger units, each row ended by a dummy on its rail. The units of a row abut so that their guard rings merge, gates are contacted on the top pads, and source and drain stripes drop in metal1 to a channel of metal2 buses under the row. Each bus runs left to a metal1 spine line of its net, where the rows join and the ports are labelled. Only metal1 and metal2 carry signals, and the MIM caps use metal3 and metal4.
 
 The script places each grid's units point-symmetrically about the grid's centre: every slot is paired with its mirror through the centre, and each pair goes to one device, spread evenly in scan order. A device with an odd count takes the centre slot, or shares the pair nearest the centre with another odd device, which moves its centroid by less than one unit pitch divided by its count (0.11 um for XS2B). Slots left over are dummies. The script prints each grid row as it places it in `build/layout/loncaf_bias.log`.
 
@@ -21,7 +21,7 @@ The script places each grid's units point-symmetrically about the grid's centre:
 | reference cascodes, 2 rows of 29 | nmos 2/2 | XREFC 20, XPEDC 20, XS0AC 16, XS0BC 2 |
 | reference, 4 rows of 15 | nmos 2/4 | XREF 20, XPED 20, XS0A 16, XS0B 2, 2 spares |
 | nmos logic and switches, 2 rows | own ring each | inverters, the power-down and replica pulls, switches, the lvt bypass nfets |
-| resistors, 2 rows | res_high_po 0.35 | XRNM; XRN2, XRREF, XRPM, XRP1, each one segment lying along its row |
+| resistors, 2 rows | res_high_po 0.35 | XRNM, then XRN2, XRREF, XRPM and XRP1, each one segment lying along its row |
 | vrz diodes | lvt nmos 20/0.5 | XDVRZ1 6, XDVRZ2 12, XDVRZ1 6, three pockets with a dummy at each end |
 | vrf pair | lvt nmos 5/2, nmos 3.3/1 | XDVRF half, XTVRF between two dummies, XDVRF half, the halves in two pockets |
 | filters | res_high_po 0.35, MIM | XRFVRF as 50 segments of 43 um under XCFVRF, XRFVRZ as 72 segments of 75 um under XCFVRZ |
@@ -69,7 +69,7 @@ The supply spines lie next to the rows and every channel's supply bus is 1.4 um 
 
 ## Extracted figures
 
-The block measures 193.1 by 673.0 um, 129,972 um2 in LVS, and carries 9,349 fF of wiring capacitance in pex. Of that, 4,476 fF is on `vss` and 2,116 fF on `vdd` (1,183 fF between the two). The largest on signal nets are `stage2_gate` 508 fF, `stage1_gate` 456 fF, `vrz` 421 fF, `pmaster_gate` 397 fF and `ref_gate` 383 fF. The 421 fF on `vrz` and 276 fF on `vrf` add 6 to 9% to the filter caps.
+The block measures 193.1 by 673.0 um, 129,972 um2 in LVS, and carries 9,349 fF of wiring capacitance in pex. Of that, 4,476 fF is on `vss` and 2,116 fF on `vdd` (1,183 fF between the two). The largest on signal nets are `stage2_gate` 508 fF, `stage1_gate` 456 fF, `vrz` 421 fF, `pmaster_gate` 397 fF and `ref_gate` 383 fF. The 421 fF on `vrz` and 276 fF on `vrf` add 6% and 9% to their filter caps.
 
 The area is about 3.5 times the 36,600 um2 that `scripts/area_estimate.py` gave. Every row has its own channel of buses and every unit its own ring, so channels and rings take most of it. Sharing one channel between two facing rows, and multi-finger units where the counts allow, would be the next steps if the area matters.
 
@@ -92,6 +92,8 @@ The whole-circuit benches at tt were run twice on the same tree, once with the b
 | level of `iref`, V | 0.970 | 0.970 |
 | least saturation margin, mV | 58.1 | 58.1 |
 
+The headroom bench was run again with its idle test fixed (see below) and the bank extracted, and gives the same 58.1 mV.
+
 Every DC current in the bank and the core agrees within 0.01% between the two runs (headroom bench operating points), so what moved is capacitance. The pedestal's output `ped` is the `f` node, and its 66 fF of wiring adds about 0.6% to C1. That lowers f0 by 0.32% at every code and raises Q by 0.3%, as f0 and Q go with C1 to the power -1/2 and +1/2. The wiring on the reference nodes lowers the reference's transfer to the input at 1 MHz from 1.108 to 1.085, and the 397 fF on `pmaster_gate` and the extra load on the references delay the output's settling by 36 ns, well inside the time to `ready`. The least margin is still the follower's XMNO. Inside the bank it is XPM with 84.3 mV at code 0 and no input, in both runs.
 
 ## Failures met
@@ -103,9 +105,9 @@ Every DC current in the bank and the core agrees within 0.01% between the two ru
 | DRC, both decks | m1.2 and m2.2 (60 and 30 in KLayout, 270 and 60 in Magic) | in the l = 0.5 rows the gate's via pad sat 0.09 um from the next stripe's drop, and in the diodes and pocket dummies three vias of one bus 0.395 um apart left 0.015 um notches | vias where stripes are closer than 0.9 um keep their metal1 as wide as the cut, and vias of one bus closer than 0.8 um are joined in both metals |
 | DRC, both decks | capm.2b_a (2 in KLayout), capm.11 (12 in Magic) | the top plate's via3 pad 0.75 um from the bottom plate | the via3 sits 1.8 um below the bottom plate's edge |
 | LVS | `t2` and `t2_b` merged into `vss` | the widest grid rows, once centred further left, put their ring's via onto the spine lines of `t2` and `t2_b` | the grids are centred 62 um right of the spines, and the script stops if a row reaches them |
-| headroom bench | same least margin, but 72 devices judged against 92 with the schematic | the idle test compared each unit's current with 0.5 uA, and the bank's single-finger units carry 0.36 uA each in XPM at code 0, so 20 of its devices dropped out without a word | the test now adds up the units of each schematic device first; on the same operating points both runs then judge 92 devices with equal margins |
+| headroom bench | same least margin, but 72 devices judged against 92 with the schematic | the idle test compared each unit's current with 0.5 uA, and the bank's single-finger units carry 0.36 uA each in XPM at code 0, so 20 of its devices dropped out without a word | the test now adds up the units of each schematic device first. On the same operating points both runs then judge 92 devices, with equal margins |
 | DRC, both decks | m1.3ab / met1.3b (10 and 40) and met1.2 (70) | the 2 by 2 via arrays of the supply buses stood 0.4 um beyond the ends of the wide spines | wide spines run 0.6 um past their last bus |
 
-All DRC and LVS results are from `signoff run signoff/loncaf_core.toml --only drc,lvs,pex`. Both DRC decks are clean and LVS matches; antenna rules are not run and wiring resistance is not extracted (parasitics "c").
+All DRC and LVS results are from `signoff run signoff/loncaf_core.toml`, whose whole run passes with f0 after trim of 0.963 to 1.020 MHz over the five corners (codes 3, 5, 7, 1 and 3, Q 0.720 to 0.825). Both DRC decks are clean and LVS matches. Antenna rules are not run, and wiring resistance is not extracted (parasitics "c").
 
 The planted fault `tests/faults/vrz_filter_cap_raw.patch` moved XCFVRZ in the schematic only. With the bank simulated from its layout that no longer reached the transistors, so the patch now moves the cap's top plate in the layout script too, and the fault rebuilds the layout. LVS of the patched layout against the patched schematic matches.
