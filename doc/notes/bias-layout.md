@@ -110,4 +110,4 @@ Every DC current in the bank and the core agrees within 0.01% between the two ru
 
 All DRC and LVS results are from `signoff run signoff/loncaf_core.toml`, whose whole run passes with f0 after trim of 0.963 to 1.020 MHz over the five corners (codes 3, 5, 7, 1 and 3, Q 0.720 to 0.825). Both DRC decks are clean and LVS matches. Antenna rules are not run, and wiring resistance is not extracted (parasitics "c").
 
-The planted fault `tests/faults/vrz_filter_cap_raw.patch` moved XCFVRZ in the schematic only. With the bank simulated from its layout that no longer reached the transistors, so the patch now moves the cap's top plate in the layout script too, and the fault rebuilds the layout. LVS of the patched layout against the patched schematic matches.
+The planted fault `tests/faults/vrz_filter_cap_raw.patch` moved XCFVRZ in the schematic only. With the bank simulated from its layout that no longer reached the transistors, so the patch now moves the cap's top plate in the layout script too, and the fault rebuilds the layout. LVS of the patched layout against the patched schematic matches, and the `model` bench at tt on the patched tree gives a model f0 error of 7.6% against the 3% limit, so the fault is still caught.
