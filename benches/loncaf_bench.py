@@ -486,11 +486,18 @@ def headroom_figures(log_text, devices, cases):
             if key not in values:
                 raise BenchError(f"no operating point for {node} in case {index}")
             ranges[node].append(values[key])
+        # A drawn device is split into units, so its idle test takes the
+        # current of all units of the same schematic device together.
+        total = {}
+        for block, instance, name in devices:
+            if (index, f"@{name}[id]") not in values:
+                raise BenchError(f"no operating point for {name} in case {index}")
+            total[(block, instance)] = total.get((block, instance), 0.0) + abs(values[(index, f"@{name}[id]")])
         points = []
         for block, instance, name in devices:
             try:
                 points.append(((block, instance), values[(index, f"@{name}[vds]")],
-                               values[(index, f"@{name}[vdsat]")], values[(index, f"@{name}[id]")]))
+                               values[(index, f"@{name}[vdsat]")], total[(block, instance)]))
             except KeyError:
                 raise BenchError(f"no operating point for {name} in case {index}") from None
         try:
