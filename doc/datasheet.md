@@ -39,18 +39,23 @@ Q alone.
 |---|---|---|---|
 | `vdd` | supply | 1.62 to 1.98 V | analog supply |
 | `vss` | supply | 0 V | analog and logic ground |
-| `vccd` | supply | as `vdd` | sequencer supply |
+| `vccd` | supply | the same rail as `vdd` | sequencer supply |
 | `in` | current in | 0.49 to 0.87 V, see below | sense current, 0 to 20 uA, into the macro |
 | `out` | current out | 0.58 to 1.17 V | low-pass current, plus or minus 10 uA around zero, into a resistor to mid-rail |
 | `iref` | current in | 0.84 to 1.04 V | 10 uA reference, sunk by the macro |
 | `trim0`, `trim1`, `trim2` | in, static | CMOS levels on `vdd` | f0 trim code, `trim0` is the LSB |
 | `clk` | in | CMOS levels on `vccd` | sequencer clock, 10 MHz |
 | `rst_n` | in | CMOS levels on `vccd` | asynchronous reset, active low |
-| `pd` | in | CMOS levels on `vccd` | power-down request, asynchronous, active high |
+| `pd` | in | CMOS levels on `vccd` | power-down request, asynchronous, active high, to the sequencer and the vdd-good detector |
 | `ready` | out | CMOS levels on `vccd` | output valid |
 
-`bias_en`, `rep_en` and `clamp` run between the sequencer and the analog top
-inside the macro.
+`bias_en`, `rep_en` and `clamp` run from the sequencer to the analog top, and
+`vdd_ok` from the analog top's vdd-good detector back to the sequencer.
+
+`vccd` must be the same supply as `vdd`. The sequencer's outputs drive gates
+in the analog top, which runs on `vdd`, so a `vccd` below `vdd` leaves the
+pmos switches of the bias bank and the wake-up network partly on, and one
+above it drives those gates beyond what any bench covers.
 
 ## Operating conditions
 
