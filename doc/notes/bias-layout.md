@@ -51,7 +51,7 @@ The ports are labelled on their metal1 spine lines at the top end of each line, 
 
 ## Taps and wells
 
-Every guard ring is contacted in mcon and metal1 along one side and wired to its rail: the grid rows along their top ring, the single devices and resistors on a side dropped to their body bus, and each pocket's n+ ring in metal1 to `vdd`. `scripts/wired_tap_reach.py` reads the GDS and finds no tap without a wired contact, and the largest distance from any diffusion to a wired tap contact is 1.63 um (in the nmos logic row). The script counts a tap contact where its li carries an mcon under metal1, and it was written here because `scripts/tap_distance.py` had not landed.
+Every guard ring is contacted in mcon and metal1 along one side and wired to its rail: the grid rows along their top ring, the single devices and resistors on a side dropped to their body bus, and each pocket's n+ ring in metal1 to `vdd`. `scripts/tap_distance.py` finds all 111 tap islands wired and a largest diffusion-to-wired-tap distance of 0.34 um (`$PYTHON_EXE scripts/tap_distance.py build/layout/loncaf_bias.gds`, on the GDS that `make` builds).
 
 XDVRF, XDVRZ1 and XDVRZ2 sit in isolated p-wells over deep n-well, and the extracted netlist has their bodies on `vrf_low`, `vrz_low` and `vss`. The pfets each have their own ring, XSWREF's on `iref`.
 
