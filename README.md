@@ -28,19 +28,21 @@ A 3-bit trim scales I_B and I_S together, which moves f0 and leaves Q alone.
             vss                                     vss
  iref, trim --> loncaf_bias: I_B, I_S, vrf, vrz, 10 uA pedestal on f
  loncaf_wake: follower replicas and clamps on f and z     loncaf_seq (vccd): bias_en, rep_en, clamp, ready
+ loncaf_vdet (pd): vdd_ok to loncaf_seq
 ```
 
 ## Blocks
 
 | Block | Schematic | Layout | Function |
 |---|---|---|---|
-| `loncaf_bias` | `ip/loncaf_bias.spice` | not drawn | cascoded mirror bank from the 10 uA reference, 3-bit f0 trim of I_B and I_S, 10 uA pedestal sink, filtered references `vrf` and `vrz`, reference cut off in power-down |
+| `loncaf_bias` | `ip/loncaf_bias.spice` | `layout/loncaf_bias.tcl` | cascoded mirror bank from the 10 uA reference, 3-bit f0 trim of I_B and I_S, 10 uA pedestal sink, filtered references `vrf` and `vrz`, reference cut off in power-down |
 | `loncaf_cf` | `ip/loncaf_cf.spice` | `layout/loncaf_cf.tcl` | class-AB translinear current follower, Rf set by I_B, low-voltage cascode output to `z` |
 | `loncaf_ota` | `ip/loncaf_ota.spice` | `layout/loncaf_ota.tcl` | lvt differential pair with tail I_S and cascoded multi-output mirrors, legs `xm` (to `f`) and `xp` (to `out`) |
 | `loncaf_caps` | `ip/loncaf_caps.spice` | `layout/loncaf_caps.tcl` | C1 and C2 as one array of equal cap_mim_m3_1 units (netlist typed out by `scripts/caps_netlist.py`) |
-| `loncaf_wake` | `ip/loncaf_wake.spice` | not drawn | replicas of the follower loop and lvt clamps that precharge C1 and C2 at wake-up |
+| `loncaf_wake` | `ip/loncaf_wake.spice` | `layout/loncaf_wake.tcl` | replicas of the follower loop and lvt clamps that precharge C1 and C2 at wake-up |
+| `loncaf_vdet` | `ip/loncaf_vdet.spice` | `layout/loncaf_vdet.tcl` | vdd-good detector, enabled while `pd` is low, that holds the sequencer in reset through `vdd_ok` until `vdd` is up |
 | `loncaf` | `ip/loncaf.spice` | not drawn | analog top, with estimated wire loads on the nets between blocks |
-| `loncaf_seq` | `rtl/loncaf_seq.sv` | routed by the stock OpenROAD flow (`flow/`) | wake-up sequencer on its own supply `vccd`, clock gated while `pd` is high |
+| `loncaf_seq` | `rtl/loncaf_seq.sv` | routed by the stock OpenROAD flow (`flow/`) | wake-up sequencer on its own supply `vccd`, clock gated while `pd` is high, reset while `vdd_ok` is low |
 
 `model/loncaf.va` is a Verilog-A model of the macro (the core as node
 equations, with a tanh law for the OTA, a pole for each mirror, input-referred
