@@ -13,11 +13,12 @@ HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := loncaf_caps loncaf_ota loncaf_cf loncaf_bias loncaf_wake loncaf_vdet
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+REDUCED := $(DRAWN:%=build/reduced/%.spice)
 OSDI := build/model/loncaf.osdi
 
-.PHONY: all venv rtl generated layout model top-tt unit signoff test crossings drift trim-step model-records plots clean
+.PHONY: all venv rtl generated layout reduced model top-tt unit signoff test crossings drift trim-step model-records plots clean
 
-all: rtl generated layout model top-tt
+all: rtl generated layout reduced model top-tt
 
 # Python steps and the command benches run from the project's own environment
 venv: $(VENV)/.done
@@ -56,19 +57,29 @@ build/layout/%.gds: layout/%.tcl
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $*.log 2>&1 < /dev/null
 	test -s $@
 
+# The whole-circuit benches simulate each drawn block from signoff's extraction
+# with its parallel units merged into multi-finger devices (scripts/merge_units.py).
+reduced: $(REDUCED)
+
+build/reduced/%.spice: build/layout/%.gds scripts/merge_units.py $(VENV)/.done
+	mkdir -p $(@D)
+	rm -f build/extracted/$*.spice
+	$(SIGNOFF) extract signoff/loncaf_core.toml $*
+	$(PYTHON) scripts/merge_units.py build/extracted/$*.spice $@
+
 # committed generated netlists must equal what their generators type out now
 generated: venv
 	mkdir -p build/generated
 	$(PYTHON) scripts/caps_netlist.py build/generated/loncaf_caps.spice
 	diff -u ip/loncaf_caps.spice build/generated/loncaf_caps.spice
 
-top-tt: rtl model venv
+top-tt: rtl reduced model venv
 	$(SIGNOFF) sim signoff/loncaf.toml top --corner tt
 
 unit: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl generated layout model venv
+signoff: rtl generated layout reduced model venv
 	@status=0; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config || status=1; \
@@ -79,15 +90,15 @@ signoff: rtl generated layout model venv
 test: unit signoff
 
 # one-off runs at the range crossings, outside CI; results go to doc/crossings.md
-crossings: rtl layout venv
+crossings: rtl layout reduced venv
 	$(SIGNOFF) sim benches/crossings.toml trim headroom thd wake power_on --samples 0
 
 # trim pins stepped while running, at the five corners, outside CI; results go to doc/trim-step.md
-trim-step: rtl layout model venv
+trim-step: rtl layout reduced model venv
 	$(SIGNOFF) sim signoff/loncaf.toml trim_step --samples 0 --out build/runs/trim_step
 
 # records made with the model at tt, outside CI; results go to doc/model-records.md
-model-records: rtl layout model venv
+model-records: rtl layout reduced model venv
 	rm -rf build/records/model
 	$(SIGNOFF) sim signoff/loncaf.toml model thd noise --corner tt -j 3 --out build/records/model
 	$(PYTHON) scripts/model_records.py build/records/model tt
@@ -97,7 +108,7 @@ plots: venv
 	$(PYTHON) scripts/plots.py build/signoff/loncaf
 
 # f0 over 0 to 100 C at the code chosen at 27 C, outside CI; results go to doc/drift.md
-drift: rtl layout venv
+drift: rtl layout reduced venv
 	$(SIGNOFF) sim benches/drift.toml trim --samples 0 --out build/runs/drift
 	$(PYTHON) scripts/drift_table.py build/runs/drift
 

@@ -294,7 +294,12 @@ def bench_wake(env):
 
 def power_on_case(env, params, vccd_first):
     name = f"power_on_{'vccd_first' if vccd_first else 'together'}"
-    folder = run_deck(env, name, deck_text("power_on"), params + f"\n.param vccd_first={vccd_first}")
+    ramp = float(os.environ.get("SIGNOFF_RAMP_US", "10"))
+    body = deck_text("power_on")
+    if "tran 5n 45u 0 20n" not in body:
+        raise BenchError("the power_on deck has no transient line to lengthen")
+    body = body.replace("tran 5n 45u 0 20n", f"tran 5n {35 + ramp:g}u 0 20n")
+    folder = run_deck(env, name, body, params + f"\n.param vccd_first={vccd_first} ramp_us={ramp:g}")
     (folder / "power_on.raw").replace(folder / f"{name}.raw")
     names = ["i(v.xadc.vread)", "v(vdd)", "v(vdd_ok)", "v(bias_en)", "v(clamp)", "v(ready)"]
     time, traces = rawfile.read(folder / f"{name}.raw", names)

@@ -1,10 +1,11 @@
 Loncaf power-up, vdd ramping with pd low and rst_n high
-* vdd ramps from 0 in 10 us from 1 us. The system's own supply vccd, which feeds
-* the sequencer, the clock, rst_n and the trim pins, either ramps with vdd
-* (vccd_first = 0) or is up from the start (vccd_first = 1). The reference is up
-* from the start on its own supply, because the precharge copies iref.
-Vdd vdd 0 pwl(0 0 1u 0 11u {vdd})
-Vccd vccd 0 pwl(0 {vdd*vccd_first} 1u {vdd*vccd_first} 11u {vdd})
+* vdd ramps from 0 in ramp_us (10 us unless the run sets it) from 1 us. The
+* system's own supply vccd, which feeds the sequencer, the clock, rst_n and the
+* trim pins, either ramps with vdd (vccd_first = 0) or is up from the start
+* (vccd_first = 1). The reference is up from the start on its own supply,
+* because the precharge copies iref.
+Vdd vdd 0 pwl(0 0 1u 0 {1u+ramp_us*1u} {vdd})
+Vccd vccd 0 pwl(0 {vdd*vccd_first} 1u {vdd*vccd_first} {1u+ramp_us*1u} {vdd})
 Vbref vbref 0 {vdd}
 Xref iref vbref vbref 0 bench_reference
 
@@ -52,6 +53,7 @@ Bmid mid 0 v=v(vdd)/2
 
 .control
 set num_threads=1
+* the bench script lengthens the run by any ramp beyond 10 us
 tran 5n 45u 0 20n
 write power_on.raw i(v.xadc.vread) v(vdd) v(vdd_ok) v(bias_en) v(clamp) v(ready)
 .endc

@@ -84,36 +84,57 @@ A few choices differ from the first plan, each for a reason met in simulation
   `doc/notes/cf-offset.md`.
 - The OTA's leg mirrors are sized for matching as far as the mirror pole lets
   Q stay under 0.85 at ff (`doc/notes/ota-offset-mismatch.md`).
+- A vdd-good detector holds the sequencer in reset until `vdd` passes 1.17 to
+  1.52 V (over the corners), so a supply that ramps with `pd` low no longer
+  gets `ready` before the references have settled. It is enabled by `pd` low,
+  so it draws nothing in power-down (`doc/notes/vdet-threshold.md`).
+- The fitter that reads f0 and Q from each response has a real zero as well
+  as the parasitic pole, because the responses carry a right-half-plane zero
+  at 12 to 23 MHz, and it refuses a fit error over 5e-3
+  (`doc/notes/fit-zero.md`). f0 reads about 0.9% lower than before, and at tt
+  the search now picks code 4.
 
 ## Layout
 
-The follower, the OTA and the capacitor array are drawn, each by one short
-Magic Tcl script under `layout/` that places the PDK's generated devices and
-draws its own wires in metal1 and metal2 (metal3 and metal4 in the array).
-`make` builds them into `build/layout/`. The matched groups (the follower's
-translinear quad, source pair and output mirrors, the OTA's input pair, leg
-mirrors and tail copies) are interdigitated or common-centroid with dummies at
-their ends, and C1 is spread point-symmetrically among the C2 units inside a
-ring of dummy units. The source-tied lvt nfets sit in isolated p-wells in deep
-n-well, and the source-tied pfets each in their own n-well.
+Every analog block is drawn, each by one short Magic Tcl script under
+`layout/` that places the PDK's generated devices and draws its own wires in
+metal1 and metal2 (metal3 and metal4 in the array). `make` builds them into
+`build/layout/`. The analog top, which joins them, is not drawn yet.
 
-| Block | Area from LVS, um2 | Wiring capacitance from extraction, fF |
-|---|---|---|
-| `loncaf_cf` | 11,186 | 716 |
-| `loncaf_ota` | 18,446 | 1,548 |
-| `loncaf_caps` | 52,667 | 3,063 |
-| drawn core, sum of the blocks | 82,299 | |
+The matched groups are common-centroid with dummies at their ends: the
+follower's translinear quad (XM1 and XM4 as 1 4 4 1, XM2 and XM3 in three
+mirrored deep n-well pockets), its cascode pairs, source pair and output
+mirrors, the OTA's input pair, leg mirrors and tail copies, the bias bank's
+reference and pedestal, trim units, masters and `vrf` and `vrz` generators, and
+the wake-up network's f and z replicas. `scripts/centroids.py` reads the pair
+offsets from the GDS. C1 is spread point-symmetrically among the C2 units
+inside a ring of dummy units, with a fill block over the array. The
+source-tied lvt nfets sit in isolated p-wells in deep n-well, the source-tied
+pfets each in their own n-well, and every guard ring is wired to its rail
+(`scripts/tap_distance.py` finds no diffusion farther than @@TAPMAX@@ um from a
+wired tap in any block). Supply rails are sized for under 1 mV of drop at full
+current, by the hand estimates in each block's layout note under `doc/notes/`.
+
+@@AREATABLE@@
 
 Both DRC decks are clean and LVS matches for each block
-(`signoff run signoff/loncaf_core.toml` in the CI run named under Results). The array's extracted capacitance
-includes about 36 fF a unit that Magic counts between the top-plate contact and
-the bottom plate (one unit extracted alone, `doc/notes/caps-extracted-f0.md`), so the extracted C1 and C2
-are about 4% high. The layout plots are drawn with
-`$PYTHON_EXE scripts/layout_png.py GDS PNG`.
+(`signoff run signoff/loncaf_core.toml` in the CI run named under Results).
+Antenna rules are not run, and wiring resistance is not extracted (capacitance
+only). The array's extracted capacitance includes about 36 fF a unit that
+Magic counts between the top-plate contact and the bottom plate
+(`doc/notes/caps-extracted-f0.md`), and with the fill block in place Magic
+leaves out the 24 fF between `f` and `z` (`doc/notes/caps-layout.md`). The
+bias bank is large for what it does, because every unit has its own guard
+ring and every row its own channel (`doc/notes/bias-layout.md`). The layout
+plots are drawn with `$PYTHON_EXE scripts/layout_png.py GDS PNG`.
 
 | `loncaf_cf` | `loncaf_ota` | `loncaf_caps` |
 |---|---|---|
 | ![follower](doc/img/loncaf_cf_layout.png) | ![OTA](doc/img/loncaf_ota_layout.png) | ![capacitor array](doc/img/loncaf_caps_layout.png) |
+
+| `loncaf_bias` | `loncaf_wake` | `loncaf_vdet` |
+|---|---|---|
+| ![bias bank](doc/img/loncaf_bias_layout.png) | ![wake-up network](doc/img/loncaf_wake_layout.png) | ![vdd-good detector](doc/img/loncaf_vdet_layout.png) |
 
 ## Ports
 
@@ -123,10 +144,11 @@ are about 4% high. The layout plots are drawn with
 | `in` | in | sense current, 0 to 20 uA, into the f node |
 | `out` | out | low-pass current, plus or minus 10 uA around zero, into the ADC input |
 | `iref` | in | 10 uA reference, sunk |
-| `trim0`..`trim2` | in | f0 trim code, static (nominal code 3) |
-| `vccd` | supply | sequencer supply |
+| `trim0`..`trim2` | in | f0 trim code (nominal code 3), changed through a power-down cycle where full accuracy is needed |
+| `vccd` | supply | sequencer supply, the same rail as `vdd` |
 | `bias_en`, `rep_en`, `clamp` | internal | from `loncaf_seq` to the analog top |
-| `clk`, `rst_n`, `pd` | in | sequencer clock (10 MHz), reset, power-down request |
+| `vdd_ok` | internal | from the analog top's vdd-good detector to `loncaf_seq` |
+| `clk`, `rst_n`, `pd` | in | sequencer clock (10 MHz), reset, power-down request (`pd` also enables the detector) |
 | `ready` | out | output valid |
 
 ### Pin levels

@@ -226,6 +226,44 @@ simulated with the transistors.
 
 ![Wake-up](img/wake.png)
 
+### Power-up
+
+The sequencer is also held in reset while `vdd_ok` is low. `vdd_ok` comes
+from the vdd-good detector `loncaf_vdet` in the analog top, which works while
+`pd` is low and draws nothing while it is high. It rises once `vdd` passes the
+VSG of a regular pmos plus the VGS of an lvt nmos, and falls again 23 to 35 mV
+lower (the block alone, schematic, `vdd` swept from 0 to 1.98 V and back in
+200 us each way, outside CI, `doc/notes/vdet-threshold.md`):
+
+| Detector threshold, V | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| rising | 1.41 | 1.52 | 1.20 | 1.48 | 1.17 |
+| falling | 1.39 | 1.49 | 1.17 | 1.45 | 1.14 |
+
+A supply that comes up with `pd` low and `rst_n` high therefore starts the
+wake-up only once it is close to its range, and a supply that dips under the
+falling threshold drops `ready` and clamps the core at once, as a rise of `pd`
+would. The `power_on` bench ramps `vdd` from 0 to its corner value in 10 us
+with `pd` low and `rst_n` high, the sequencer co-simulated, and `vccd` either
+ramping with `vdd` or up first (both cases gave the same figures to the printed
+digits):
+
+@@POWERON@@
+
+Three rules hold the rest:
+
+- `iref` must be at its value before `vdd` reaches 1.1 V, because the
+  replicas precharge C1 and C2 from it. With the reference's own supply
+  ramping with `vdd`, `ready` rose with the output 7.6% off at tt (`power_on`
+  with the bench reference on `vccd`, schematic, outside CI).
+- `vdd` must reach its range within 2 us of passing the detector's rising
+  threshold, because the precharge starts there. @@RAMPRULE@@ A supply that
+  rises more slowly must be held off with `pd` high or `rst_n` low until it
+  is in range.
+- `vccd` is the same supply as `vdd`. Where the system's own reset comes up
+  later, it must hold `rst_n` low until the sequencer's flops are powered, as
+  for any logic.
+
 ## What the macro asks of its neighbours
 
 ### The sense mirror at `in`
@@ -250,15 +288,33 @@ The 2 pF of the source adds to C1 and is part of the trimmed f0.
 
 ### The reference at `iref`
 
-`iref` takes 10 uA at 0.84 to 1.04 V (`dc` bench, CI run, extracted). The bias currents, and
+`iref` takes 10 uA at @@IREFV@@ V (`dc` bench, CI run, extracted). The bias currents, and
 with them f0, follow the reference as about I^0.65 (`make drift`, extracted), and the 10 uA pedestal at
-`in` copies it one to one. The `noise` bench measures the reference's transfer
+`in` copies it one to one. Every 0.1% of error in `iref` therefore moves the
+output's zero by 10 nA, and the offset figures above hold for a reference
+within about 0.5% of 10 uA (50 nA). The `noise` bench measures the reference's transfer
 to the output against that of `in`: 1.00 at 10 kHz and 1.11 at 1 MHz (tt, CI run, extracted). A
 reference's noise therefore adds to the input-referred noise almost as it is.
 The macro's own noise is at most 13.2 nA rms from 10 kHz to 1 MHz (ss_hot, CI run, extracted), so
 to keep the total under 20 nA the reference may carry at most 15 nA rms in that
 band, about 15 pA/rtHz if its noise is white. The bench's reference is a pfet
 mirror whose own noise is inside the figures above.
+
+### The ADC at `out`
+
+`out` sources and sinks up to 10 uA into a resistor to mid-rail. The benches
+terminate it as an ADC input would, 20 kohm of res_high_po to `vdd/2` with
+1 pF, which holds `out` between @@OUTMIN@@ and @@OUTMAX@@ V over the corners
+and the `headroom` cases (CI run, extracted). The macro is characterised only
+inside that span, so the ADC side must keep `out` there, and its mid-rail must
+sink and source the full 10 uA without moving.
+
+### Over range
+
+Above 20 uA the output compresses, and 30 uA in reads 19.38 uA at ss_hot
+(design review case U12, core extracted, outside CI). Inputs over range, held
+or stepped back into range, recover in 1.07 to 1.14 us with nothing latched
+(design review of the drawn core, outside CI).
 
 ### Clock and digital pins
 

@@ -21,14 +21,18 @@ For a fixed gm/Id the spread falls as 1/sqrt(WL), while the gate capacitance on 
 | W 28 L 1.5, W 15 L 3 (before) | 581 nA | 567 nA | -2.6 deg | 35 MHz | 0.775 | 61.4 deg |
 | W 72 L 3, W 40 L 4 | 327 nA | 284 nA | -8.1 deg | 9.6 MHz | 0.886 (misses) | 56.5 deg |
 | W 56 L 2.5, W 30 L 3 | 392 nA | 360 nA | -5.5 deg | 14.8 MHz | 0.832 | 58.6 deg |
-| W 48 L 2, W 30 L 3 (now) | 452 nA | 430 nA | -4.1 deg | 21 MHz | 0.807 | 59.8 deg |
+| W 48 L 2, W 30 L 3 (kept) | 452 nA | 430 nA | -4.1 deg | 21 MHz | 0.807 | 59.8 deg |
 
 The third row gave the least offset that meets the Q row at the nominal corners, but it leaves too little room for mismatch. The same 20 seeds run at ff_hot gave Q from 0.815 to 0.854, two samples over 0.85, and the drawn block adds about 0.003 more. At W 48 L 2 the same run gives 0.790 to 0.832. We therefore kept W 48 L 2 for the pmos copies and W 30 L 3 for the nmos copies. The pmos part of the offset fell from 472 to 340 nA and the nmos part from 204 to 179 nA. The nmos copies went wider rather than longer for headroom (see ota-xm-headroom.md).
 
-The row `dc_offset_mismatch` (200 nA) is still missed at 452 nA. The other blocks alone leave about 175 nA, and within the Q limit the mirrors cannot bring their own share much under 350 nA. The offset at every corner without mismatch did not change (74 to 123 nA, the follower's part). The OTA's own part stays near -12 nA at tt by the same decomposition.
+The row `dc_offset_mismatch` (200 nA) was still missed at 452 nA in these runs. The other blocks alone leave about 175 nA, and within the Q limit the mirrors cannot bring their own share much under 350 nA. The offset at every corner without mismatch did not change (74 to 123 nA, the follower's part). The OTA's own part stays near -12 nA at tt by the same decomposition.
 
 The other rows held at the new sizes: f0 after trim 0.973 to 1.024 MHz, Q 0.715 to 0.807, phase margin 59.8 to 64.3 degrees, noise 9.4 to 13.3 nA and THD 0.11 to 0.48%. Over the 20 samples at tt, f0 after trim stays within 0.965 to 1.039 MHz and Q within 0.746 to 0.790. Active current is 190 uA at tt, power-down current at most 0.23 uA and wake-up 4.2 us.
 
 ## Runs
 
 All figures are schematic. Offset and Q spreads are from `signoff sim` of the `dc` and `trim` benches with `--samples 20`, at tt unless stated. The rest are from the `trim`, `loop`, `noise`, `thd`, `supply`, `wake` and `dc` benches at the five corners. All use the whole-circuit configuration with the follower at its committed schematic and the capacitor array extracted. The gm phase and corner come from the block bench `ota` at tt (`benches/blocks/loncaf_ota.toml`).
+
+## The shipped circuit
+
+The table's figures come from the schematic before the follower's later changes (`cf-offset.md`). The shipped circuit, with every block extracted, gives a sigma of @@SIGMA@@ nA over the same 20 seeds at tt in the CI run named in the README. It is higher than the 421 nA of the run before, because the trim search at tt now picks code 4, whose 12.5% more bias current scales the offset with it (`fit-zero.md`). The three attempts are recorded in `doc/records/dc-offset-mismatch-1.md` to `-3.md`.
