@@ -43,7 +43,7 @@ Q alone.
 | `in` | current in | 0.49 to 0.87 V, see below | sense current, 0 to 20 uA, into the macro |
 | `out` | current out | 0.58 to 1.17 V | low-pass current, plus or minus 10 uA around zero, into a resistor to mid-rail |
 | `iref` | current in | 0.84 to 1.04 V | 10 uA reference, sunk by the macro |
-| `trim0`, `trim1`, `trim2` | in, static | CMOS levels on `vdd` | f0 trim code, `trim0` is the LSB |
+| `trim0`, `trim1`, `trim2` | in | CMOS levels on `vdd` | f0 trim code, `trim0` is the LSB, changed through a power-down cycle (see Trim) |
 | `clk` | in | CMOS levels on `vccd` | sequencer clock, 10 MHz |
 | `rst_n` | in | CMOS levels on `vccd` | asynchronous reset, active low |
 | `pd` | in | CMOS levels on `vccd` | power-down request, asynchronous, active high, to the sequencer and the vdd-good detector |
@@ -80,10 +80,10 @@ limit (`doc/crossings.md`).
 Each figure is the least and greatest over the five corners (tt, ss_cold,
 ss_hot, ff_cold, ff_hot), with the value at tt as typical. Every bench first
 finds its own trim code, the one whose fitted f0 is nearest 1 MHz. Figures
-tagged **extracted** come from the CI run named at the end, with the follower,
-the OTA and the capacitor array simulated from their layouts and the bias bank,
-the wake-up network and the wires between blocks as schematics with estimated
-loads. Figures tagged **model** come from the Verilog-A model with its
+tagged **extracted** come from the CI run named at the end, with every analog
+block simulated from its layout (its parallel units merged into multi-finger
+devices, `doc/notes/sim-merged-units.md`) and the wires between blocks as
+estimated loads. Figures tagged **model** come from the Verilog-A model with its
 parameters from block runs at the same corner.
 
 | Figure | Min | Typ | Max | Limit | Source |
@@ -129,7 +129,7 @@ should calibrate the offset at zero input.
 
 ## Trim
 
-The code is a 3-bit number on `trim2..trim0`, static while the macro runs. Each
+The code is a 3-bit number on `trim2..trim0`. Each
 code scales I_B and I_S together by a fixed ratio (9:8 for `trim0`, 19:15 for
 `trim1`, 83:52 for `trim2`, close to 1.125, 1.125^2 and 1.125^4), so f0 rises
 by 8.5 to 8.8% a code and Q does not move. f0 at every code and corner, core
@@ -150,6 +150,22 @@ The bold entry is the code nearest 1 MHz, which the benches choose. To pick a
 code, measure f0 at one code (or the corner frequency of the step response),
 and step by ln(1 MHz / f0) / ln(1.086) codes. With steps of at most 8.8% the
 chosen code leaves f0 within 4.4% of 1 MHz.
+
+### Changing the code while running
+
+The trim pins act at once, so a code changed while the macro runs disturbs
+`out`. The `trim_step` bench steps all three pins with 2 ns edges at 10 uA in
+(where `out` rests near zero), holds the new code for 60 us and steps back
+(`make trim-step`, every block extracted, outside CI):
+
+@@TRIMSTEP@@
+
+The glitch comes from the bias lines slewing to their new currents, and the
+slow drift from `vrz`, whose 5 Mohm and 7 pF filter follows the new level with
+a time constant of 35 us. Where the output must stay within its accuracy, the
+system changes the code through a power-down cycle: raise `pd`, set the new
+code, lower `pd`, and wait for `ready` (4.3 us), because the wake-up bypasses
+the reference filters.
 
 ### Drift after a trim at one temperature
 
@@ -324,23 +340,32 @@ assertion. `ready` is a CMOS output on `vccd`.
 
 ## Area
 
-| Part | Area, um2 | Source |
-|---|---|---|
-| `loncaf_cf` | 11,186 | drawn, LVS |
-| `loncaf_ota` | 18,446 | drawn, LVS |
-| `loncaf_caps` | 52,667 | drawn, LVS |
-| drawn core | 82,299 | sum of the drawn blocks |
-| `loncaf_bias` | 36,600 | estimate |
-| `loncaf_wake` | 2,900 | estimate |
-| analog macro | 122,000 | drawn core plus estimates, without the wiring between blocks |
-| `loncaf_seq` | 2,220 | routed die, `flow` bench |
+Every analog block is drawn. The areas come from LVS (`signoff run
+signoff/loncaf_core.toml` in the CI run), and only the channels that the
+analog top will need between the blocks are estimated, by
+`scripts/area_estimate.py` (a 16 um channel along one side of each block).
 
-The undrawn blocks are estimated by `scripts/area_estimate.py`: the footprint
-of their transistors scaled by the ratio of drawn area to transistor footprint
-of the follower and the OTA (4.7), their MIM plates with a margin, and the long
-filter resistors of `vrf` and `vrz` under those plates where they fit. The bias
-bank's two filter resistors (2 and 5 Mohm of res_high_po) make most of its
-area.
+@@AREA@@
+
+The bias bank takes over half of it. Every unit of its matched groups has its
+own guard ring and every row its own channel, and the two filter resistors
+(2 and 5 Mohm of res_high_po) lie under their MIM capacitors. Shared channels
+and multi-finger units would save about 6 to 10% each (`doc/notes/bias-layout.md`).
+
+### Metal over the capacitor array
+
+A fill block covers the whole array, so chip-level metal fill stays off C1
+and C2. Measured on the array's GDS (`scripts/metal_density.py`, the drawing
+that `make` builds):
+
+| Layer | Density in the array | Fill blocked |
+|---|---|---|
+| metal1, metal2 | 0% | 100% |
+| metal3 (bottom plates) | 84.2% | 100% |
+| metal4 (top plates) | 77.2% | 100% |
+| metal5 | 0% | 100% |
+
+A chip-level density check must take the array's fill block as an exclusion.
 
 ## Model
 
@@ -408,9 +433,32 @@ The power-down row counts the transistor figure.
 
 ## Layout
 
+Each block is one Magic Tcl script under `layout/`, built into GDS by `make`.
+Both DRC decks (the kit's KLayout deck and Magic's full rules) are clean and
+LVS matches for every block in the CI run. Antenna rules are not run, and the
+extraction is of capacitance only, so wiring resistance is in no figure here.
+Supply rails are sized for under 1 mV of drop at full current by hand
+estimates, in each block's layout note.
+
 | `loncaf_cf` | `loncaf_ota` | `loncaf_caps` |
 |---|---|---|
 | ![follower](img/loncaf_cf_layout.png) | ![OTA](img/loncaf_ota_layout.png) | ![capacitor array](img/loncaf_caps_layout.png) |
+
+| `loncaf_bias` | `loncaf_wake` | `loncaf_vdet` |
+|---|---|---|
+| ![bias bank](img/loncaf_bias_layout.png) | ![wake-up network](img/loncaf_wake_layout.png) | ![vdd-good detector](img/loncaf_vdet_layout.png) |
+
+## Views
+
+| View | Files | State |
+|---|---|---|
+| Schematics | `ip/*.spice` | hand-written, every block and the analog top; `loncaf_caps` typed out by `scripts/caps_netlist.py` |
+| Layout | `layout/*.tcl`, GDS built by `make` into `build/layout/` | every analog block drawn, DRC clean, LVS matched; the analog top is not drawn |
+| Extracted netlists | built by signoff and `make` into `build/` | capacitance only, every drawn block |
+| LEF abstract, blackbox Verilog | none | they come with the top's layout |
+| Verilog-A model | `model/loncaf.va` | the filter, its noise and a smooth enable; no supply current, no power-up and no trim pins |
+| Sequencer | `rtl/loncaf_seq.sv` | synthesisable SystemVerilog, with its self-checking bench and reset test in `benches/logic/` |
+| Sequencer flow | `flow/` | the stock OpenROAD flow for sky130hd, routed with no violation and timed at the slow and fast corners |
 
 ## Curves
 
