@@ -114,9 +114,13 @@ def bench_model(env):
     folder = Path(env["SIGNOFF_DIR"])
     notes = []
 
-    # trim search, transistor f0 and Q at the code
-    code, fits = trim_search(env)
+    # trim search, transistor f0 and Q at the code; the code is a setting here,
+    # so a code whose response fits no biquad is left out of the search, as in
+    # the other benches, and only the chosen code must fit
+    code, fits = trim_search(env, required=False)
     transistor = fits[code]
+    if "f0" not in transistor:
+        raise BenchError(f"code {code} gives no low-pass response")
     params = trim_params(code, transistor["rest"])
 
     # rest levels and input-referred noise of the transistors
