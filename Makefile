@@ -95,7 +95,7 @@ crossings: rtl layout reduced venv
 
 # trim pins stepped while running, at the five corners, outside CI; results go to doc/trim-step.md
 trim-step: rtl layout reduced model venv
-	$(SIGNOFF) sim signoff/loncaf.toml trim_step --samples 0 --out build/runs/trim_step
+	$(SIGNOFF) sim signoff/loncaf.toml trim_step --samples 0 -j 3 --out build/runs/trim_step
 
 # records made with the model at tt, outside CI; results go to doc/model-records.md
 model-records: rtl layout reduced model venv

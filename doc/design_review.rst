@@ -270,8 +270,11 @@ CI run named in the README unless the row says otherwise.
        near zero.
      - blocks the meaning of ready
      - A vdd-good detector in the macro (``loncaf_vdet``) holds the
-       sequencer in reset through ``vdd_ok`` (``doc/notes/vdet-threshold.md``).
-       The datasheet gives the power-up rule.
+       sequencer in reset through ``vdd_ok`` (``doc/notes/vdet-threshold.md``),
+       and also while ``vdd`` still climbs fast, because with every block
+       extracted the end of the ramp met ``ready`` at ff_hot
+       (``doc/notes/power-on-ramp-end.md``). The datasheet gives the
+       power-up rules.
      - ``power_on`` row at ss_cold and ff_hot (@@U10); ``logic`` bench
        drops ``vdd_ok`` at every cycle of a wake
    * - U11

@@ -87,7 +87,10 @@ A few choices differ from the first plan, each for a reason met in simulation
 - A vdd-good detector holds the sequencer in reset until `vdd` passes 1.17 to
   1.52 V (over the corners), so a supply that ramps with `pd` low no longer
   gets `ready` before the references have settled. It is enabled by `pd` low,
-  so it draws nothing in power-down (`doc/notes/vdet-threshold.md`).
+  so it draws nothing in power-down (`doc/notes/vdet-threshold.md`). It also
+  holds the sequencer while `vdd` climbs faster than about 0.1 V/us, because
+  with every block extracted the end of a fast ramp kicked the output by 1.3%
+  just after `ready` at ff_hot (`doc/notes/power-on-ramp-end.md`).
 - The fitter that reads f0 and Q from each response has a real zero as well
   as the parasitic pole, because the responses carry a right-half-plane zero
   at 12 to 23 MHz, and it refuses a fit error over 5e-3

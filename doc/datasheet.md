@@ -259,7 +259,17 @@ lower (the block alone, schematic, `vdd` swept from 0 to 1.98 V and back in
 A supply that comes up with `pd` low and `rst_n` high therefore starts the
 wake-up only once it is close to its range, and a supply that dips under the
 falling threshold drops `ready` and clamps the core at once, as a rise of `pd`
-would. The `power_on` bench ramps `vdd` from 0 to its corner value in 10 us
+would.
+
+The detector also holds `vdd_ok` low while `vdd` climbs faster than about
+0.08 V/us (ff_hot) to 0.15 V/us (ss_cold), because the end of a fast ramp
+kicks the output by a few hundred nA for about half a microsecond, and
+without the guard that kick met `ready` (`doc/notes/power-on-ramp-end.md`). A
+fast ramp therefore starts the wake-up only after it has ended. Once `vdd` is
+steady the guard draws nothing and leaves the wake-up from power-down as it
+is. @@VDETGUARD@@
+
+The `power_on` bench ramps `vdd` from 0 to its corner value in 10 us
 with `pd` low and `rst_n` high, the sequencer co-simulated, and `vccd` either
 ramping with `vdd` or up first (both cases gave the same figures to the printed
 digits):
@@ -272,10 +282,11 @@ Three rules hold the rest:
   replicas precharge C1 and C2 from it. With the reference's own supply
   ramping with `vdd`, `ready` rose with the output 7.6% off at tt (`power_on`
   with the bench reference on `vccd`, schematic, outside CI).
-- `vdd` must reach its range within 2 us of passing the detector's rising
-  threshold, because the precharge starts there. @@RAMPRULE@@ A supply that
-  rises more slowly must be held off with `pd` high or `rst_n` low until it
-  is in range.
+- A supply that rises more slowly than 0.15 V/us (1.8 V in more than 12 us)
+  may pass the detector's threshold, which is as low as 1.17 V at ff_hot,
+  without tripping the slope guard, and then `ready` can rise before `vdd` is
+  in its range. Such a supply must be held off with `pd` high or `rst_n` low
+  until it is in range. @@RAMPRULE@@
 - `vccd` is the same supply as `vdd`. Where the system's own reset comes up
   later, it must hold `rst_n` low until the sequencer's flops are powered, as
   for any logic.

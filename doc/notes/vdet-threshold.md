@@ -24,6 +24,6 @@ The first output buffer had L 0.15 and the header L 0.5. In power-down the block
 
 ## At power-up
 
-The `power_on` bench (schematic, five corners) ramps `vdd` from 0 in 10 us with `pd` low and `rst_n` high. `vdd_ok` rises at 1.19 V at ff_hot and 1.53 V at ss_cold, `ready` follows 0.4 to 3.8 us after the ramp ends, and the output error after `ready` is at most 0.17%.
+The `power_on` bench (schematic, five corners) ramps `vdd` from 0 in 10 us with `pd` low and `rst_n` high. `vdd_ok` rises at 1.19 V at ff_hot and 1.53 V at ss_cold, `ready` follows 0.4 to 3.8 us after the ramp ends, and the output error after `ready` is at most 0.17%. With every block extracted, ff_hot gave 1.28%, and the detector gained a slope guard (`power-on-ramp-end.md`).
 
 One case still fails, and the datasheet turns it into a rule. With the reference's own supply ramping with `vdd` as well, `iref` is short of its 10 uA while the replicas precharge, and at tt `ready` rose with the output 7.6% off (same bench with the reference on `vccd`, schematic, outside CI). With `iref` up before `vdd` reaches the detector's window the error is 0.04%.
