@@ -1,4 +1,4 @@
-# loncaf_vdet: pmos row, nmos row and the sense resistor, each over its own channel
+# loncaf_vdet: pmos row, nmos row, slope capacitor and the two resistors, each over its own channel
 
 # Every device is a single from the kit's generators, gate contacted on top
 # and body on the left side of its ring. Stripes drop in metal1 to a channel of
@@ -28,12 +28,21 @@ set unit(buffer_n) [single_unit $nfet 0.42 1 1]
 set unit(buffer_p) [single_unit $pfet 0.84 1 1]
 set unit(out_n) [single_unit $nfet 0.84 1 1]
 set unit(out_p) [single_unit $pfet 1.68 1 1]
+set unit(nand_n) [single_unit $nfet 0.84 1 1]
+set unit(slope_head) [single_unit $pfet 2 0.5 1]
+set unit(slope_sense) [single_unit $plvt 2 1 4]
+set unit(slope_pull) [single_unit $nfet 0.5 20 1]
+set unit(slope_cap) [single_unit $nfet 10 10 6]
 
-# XRS as eight parallel strips of 50 um in one ring, chained in series in
+# Resistors as parallel strips of one length in one ring, chained in series in
 # metal1. The ring is contacted on the generator's top side, which becomes the
 # right one once the cell is turned.
-set unit(sense_res) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 50 nx 8 guard 1 viagt 100]
-set strips 8
+proc resistor_unit {name l strips} {
+    set ::unit($name) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l $l nx $strips guard 1 viagt 100]
+    set ::strips($name) [list $l $strips]
+}
+resistor_unit sense_res 50 8
+resistor_unit slope_res 77 20
 set strip_pitch 0.83
 
 # half extents to the ring centre, finger count and pitch of a generated cell
@@ -73,13 +82,13 @@ proc place {name x y {orientation ""}} {
     getcell $::unit($name) {*}$orientation child 0 0
 }
 
-# The block draws about 3 uA, so these rails drop well under 1 mV
-# (doc/notes/vdet-layout.md).
+# The block draws about 3 uA, and up to 7 uA while vdd ramps fast, so these
+# rails drop well under 1 mV (doc/notes/vdet-layout.md).
 proc spine_width {net} { return [expr {$net in {vdd vss} ? 2.0 : 0.3}] }
 proc bus_width {net} { return [expr {$net in {vdd vss} ? 1.2 : 0.32}] }
 
 # spines, left of every row
-set nets {vdd vss pd vdd_ok sense low pd_b good good_b}
+set nets {vdd vss pd vdd_ok sense low pd_b good good_b slow ramp steady}
 set x 0.5
 foreach net $nets {
     set width [spine_width $net]
@@ -195,47 +204,67 @@ proc singles_row {items x_left top} {
     return $bottom
 }
 
+# Resistor turned so that the strips lie along the row. Strip ends alternate
+# between the right and left bridges, so with an even count the first and last
+# strip both end on the left, where the top one leaves around the ring. Returns
+# the bottom of its channel.
+proc resistor_row {name first last ring x_left top} {
+    lassign $::geometry($name) half_y half_x
+    lassign $::strips($name) l strips
+    if {$strips % 2} { error "$name: odd strip count" }
+    set pitch $::strip_pitch
+    set xc [expr {$x_left + $half_x}]
+    set yc [expr {$top - $half_y}]
+    place $name $xc $yc 90
+    lassign [channel [role_nets [list $first $last $ring]] [expr {$yc - $half_y - 0.3}]] buses bottom
+
+    # metal1 of the contact heads, measured from the centre along a strip
+    set pad_in [expr {$l / 2.0 - 0.055}]
+    set pad_out [expr {$l / 2.0 + 2.05}]
+    set y_first [expr {$yc + ($strips - 1) / 2.0 * $pitch}]
+    for {set i 0} {$i < $strips - 1} {incr i} {
+        set upper [expr {$y_first - $i * $pitch}]
+        set lower [expr {$upper - $pitch}]
+        set side [expr {$i % 2 ? -1 : 1}]
+        set x1 [expr {$xc + $side * $pad_in}]
+        set x2 [expr {$xc + $side * $pad_out}]
+        rect metal1 [expr {min($x1, $x2)}] [expr {$lower - 0.125}] [expr {max($x1, $x2)}] [expr {$upper + 0.125}]
+    }
+
+    set x_around [expr {$xc - $half_x - 0.6}]
+    rect metal1 [expr {$x_around - 0.115}] [expr {$y_first - 0.125}] [expr {$xc - $pad_out + 0.2}] [expr {$y_first + 0.125}]
+    drop $x_around $y_first $buses $first
+    set y_last [expr {$y_first - ($strips - 1) * $pitch}]
+    drop [expr {$xc - $pad_out + 0.5}] $y_last $buses $last
+    drop [expr {$xc + $half_x}] [expr {$yc - $half_y + 0.5}] $buses $ring
+    spine_all $buses
+    return $bottom
+}
+
 # pmos: header and diode first, so that the sense node stays short
 set items {
     {head top vdd pd vdd} {diode sense top sense top} {load low vdd pd vdd} {load_off low vdd pd_b vdd}
-    {enable_p pd_b vdd pd vdd} {buffer_p good vdd low vdd} {buffer_p good_b vdd good vdd} {out_p vdd_ok vdd good_b vdd}
+    {enable_p pd_b vdd pd vdd} {slope_head topsl vdd pd vdd} {slope_sense ramp topsl slow vdd}
+    {buffer_p steady vdd ramp vdd} {buffer_p good vdd low vdd} {buffer_p good_b vdd good vdd}
+    {buffer_p good_b vdd steady vdd} {out_p vdd_ok vdd good_b vdd}
 }
 set top [expr {[singles_row $items $x_row 0.0] - 1.0}]
 
 # nmos: the comparator under the diode, hysteresis pair beside it
 set items {
     {compare low vss sense vss} {hysteresis low hys sense vss} {hys_switch hys vss good vss}
-    {enable_n pd_b vss pd vss} {buffer_n good vss low vss} {buffer_n good_b vss good vss} {out_n vdd_ok vss good_b vss}
+    {enable_n pd_b vss pd vss} {slope_pull ramp vss vdd vss} {buffer_n steady vss ramp vss}
+    {buffer_n good vss low vss} {nand_n good_b b2mid good vss} {nand_n b2mid vss steady vss}
+    {out_n vdd_ok vss good_b vss}
 }
 set top [expr {[singles_row $items $x_row $top] - 1.0}]
 
-# Sense resistor, turned so that the strips lie along the row. Strip ends
-# alternate between the right and left bridges; the first and last strip both
-# end on the left, where the top one leaves around the ring.
-lassign $geometry(sense_res) half_y half_x
-set xc [expr {$x_row + $half_x}]
-set yc [expr {$top - $half_y}]
-place sense_res $xc $yc 90
-lassign [channel {sense vss} [expr {$yc - $half_y - 0.3}]] buses bottom
-set pad_in [expr {$xc - 24.945}]
-set pad_out [expr {$xc - 27.05}]
-for {set i 0} {$i < $strips - 1} {incr i} {
-    set upper [expr {$yc + ($strips - 1) / 2.0 * $strip_pitch - $i * $strip_pitch}]
-    set lower [expr {$upper - $strip_pitch}]
-    if {$i % 2} {
-        rect metal1 $pad_out [expr {$lower - 0.125}] $pad_in [expr {$upper + 0.125}]
-    } else {
-        rect metal1 [expr {$xc + 24.945}] [expr {$lower - 0.125}] [expr {$xc + 27.05}] [expr {$upper + 0.125}]
-    }
-}
-set first [expr {$yc + ($strips - 1) / 2.0 * $strip_pitch}]
-set last [expr {$yc - ($strips - 1) / 2.0 * $strip_pitch}]
-set x_around [expr {$xc - $half_x - 0.6}]
-rect metal1 [expr {$x_around - 0.115}] [expr {$first - 0.125}] [expr {$pad_out + 0.2}] [expr {$first + 0.125}]
-drop $x_around $first $buses sense
-drop [expr {$pad_out + 0.5}] $last $buses vss
-drop [expr {$xc + $half_x}] [expr {$yc - $half_y + 0.5}] $buses vss
-spine_all $buses
+# slope capacitor, in a row of its own because it is the tallest device
+set top [expr {[singles_row {{slope_cap vss vss slow vss}} $x_row $top] - 1.0}]
+
+# sense resistor, then the slope resistor as long as the rows above
+set top [expr {[resistor_row sense_res sense vss vss $x_row $top] - 1.0}]
+resistor_row slope_res slow vdd vss $x_row $top
 
 # spine lines and ports
 foreach net $nets {
