@@ -93,9 +93,10 @@ test: unit signoff
 crossings: rtl layout reduced venv
 	$(SIGNOFF) sim benches/crossings.toml trim headroom thd wake power_on --samples 0
 
-# trim pins stepped while running, at the five corners, outside CI; results go to doc/trim-step.md
+# trim pins stepped while running, at the five corners, outside CI; the table goes to the datasheet
 trim-step: rtl layout reduced model venv
 	$(SIGNOFF) sim signoff/loncaf.toml trim_step --samples 0 -j 3 --out build/runs/trim_step
+	$(PYTHON) scripts/trim_step_table.py build/runs/trim_step
 
 # records made with the model at tt, outside CI; results go to doc/model-records.md
 model-records: rtl layout reduced model venv

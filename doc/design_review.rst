@@ -284,7 +284,9 @@ CI run named in the README unless the row says otherwise.
      - risks accuracy on re-trim
      - The figures and a rule are published: change the code through a
        power-down cycle where full accuracy is needed.
-     - ``trim_step`` bench at every corner (@@U11)
+     - ``trim_step`` bench at every corner (``make trim-step``, outside
+       CI, every block extracted): glitch +0.62 to +2.6 uA, within 200 nA
+       after 0.70 to 1.42 us, drift of at most 43 nA
    * - U12
      - The datasheet left out ``vccd`` equal to ``vdd``, the ADC side's
        compliance, the ``iref`` tolerance, the reading over range, the

@@ -279,5 +279,6 @@ Runs outside CI, each recorded under `doc/`:
 
     make crossings       # the other crossings of supply, temperature and passives (doc/crossings.md)
     make drift           # f0 over 0 to 100 C at the code chosen at 27 C (doc/drift.md)
+    make trim-step       # trim pins stepped while running, at the five corners (datasheet, "Changing the code while running")
     make model-records   # THD, noise to 10 MHz and step response of the model (doc/model-records.md)
     make plots           # the curves in doc/img from the last `make test`

@@ -158,7 +158,22 @@ The trim pins act at once, so a code changed while the macro runs disturbs
 (where `out` rests near zero), holds the new code for 60 us and steps back
 (`make trim-step`, every block extracted, outside CI):
 
-@@TRIMSTEP@@
+| Step | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| 0 to 7 | glitch, nA | +938 | +877 | +817 | +983 | +877 |
+| 0 to 7 | within 200 nA after, us | 0.99 | 1.05 | 1.13 | 0.88 | 0.97 |
+| 0 to 7 | drift from 5 us to 60 us, nA | -30 | -25 | -34 | -32 | -43 |
+| 7 to 0 | glitch, nA | +1845 | +1333 | +1292 | +2226 | +1981 |
+| 7 to 0 | within 200 nA after, us | 1.36 | 0.94 | 1.06 | 1.32 | 1.42 |
+| 7 to 0 | drift from 5 us to 60 us, nA | +20 | +15 | +19 | +25 | +31 |
+| 3 to 4 | glitch, nA | +2122 | +1558 | +1533 | +2642 | +2348 |
+| 3 to 4 | within 200 nA after, us | 1.14 | 0.76 | 0.86 | 1.06 | 1.17 |
+| 3 to 4 | drift from 5 us to 60 us, nA | -4 | -3 | -5 | -4 | -6 |
+| 4 to 3 | glitch, nA | +796 | +682 | +622 | +926 | +834 |
+| 4 to 3 | within 200 nA after, us | 0.70 | 0.72 | 0.78 | 0.99 | 1.06 |
+| 4 to 3 | drift from 5 us to 60 us, nA | +3 | +2 | +3 | +4 | +4 |
+
+The figures are from `make trim-step` of 2026-12-25 on the commit of the CI run named under Results, with every block extracted. The largest glitch is +2.6 uA for about 1 us (3 to 4 at ff_cold, where all three pins switch).
 
 The glitch comes from the bias lines slewing to their new currents, and the
 slow drift from `vrz`, whose 5 Mohm and 7 pF filter follows the new level with
