@@ -25,7 +25,7 @@ def main(argv):
             total += cpu
             print(f"{bench:10} {run:22} {wall:8.1f} {cpu:8.1f}")
         else:
-            print(f"{bench:10} {run:22} {'failed':>8}")
+            print(f"{bench:10} {run:22} {'no time':>8}  (its driver prints no bench time)")
     print(f"{len(logs)} runs, {total / 60:.1f} CPU-minutes")
     return 0
 
