@@ -185,27 +185,28 @@ the reference filters.
 ### Drift after a trim at one temperature
 
 f0 falls by about 0.12% per degree at a fixed code, so the code must follow the
-temperature. At the code chosen at 27 C, `make drift` (outside CI, core
-extracted, `doc/drift.md`) gives:
+temperature. At the code chosen at 27 C, `make drift` (outside CI, every block
+extracted, run of 2026-12-25 on the circuits of the CI run, `doc/drift.md`)
+gives:
 
 | Process | Code at 27 C | f0 at 0 C, MHz | at 27 C | at 50 C | at 75 C | at 100 C | Within 0.95 to 1.05 MHz |
 |---|---|---|---|---|---|---|---|
-| ss | 5 | 1.004 | 0.970 | 0.943 | 0.915 | 0.888 | 0 to 44 C |
-| tt | 3 | 1.004 | 0.966 | 0.937 | 0.908 | 0.879 | 0 to 40 C |
-| ff | 2 | 1.075 | 1.033 | 1.000 | 0.967 | 0.935 | 16 to 88 C |
+| ss | 6 | 1.065 | 1.028 | 0.999 | 0.970 | 0.942 | 11 to 93 C |
+| tt | 4 | 1.068 | 1.028 | 0.997 | 0.966 | 0.936 | 12 to 88 C |
+| ff | 2 | 1.059 | 1.018 | 0.987 | 0.955 | 0.924 | 6 to 79 C |
 
 A part trimmed once at 27 C therefore stays inside the 5% window over only
-about 40 to 70 degrees, and at 100 C it sits 6.5 to 12% low. The SoC must set
-the code for the operating temperature, for example from its temperature sensor
-with one step of code for each 70 degrees or so (the codes that the search
-chooses at 0, 50 and 100 C are in `doc/drift.md`). Alternatively, a reference
-current that rises with temperature cancels the drift: f0 moves as about
-I^0.61 to I^0.68 with the bias current, so a reference with a temperature
-coefficient of about +1900 ppm/C (a little over half of a PTAT current's
-+3300 ppm/C at 27 C) holds f0 at one code. The pedestal copies the same
-reference, so such a reference also moves the output's zero by about 19 nA per
-degree (1.9 uA over 0 to 100 C), which a DC-coupled system must then
-calibrate.
+about 73 to 82 degrees. At 0 C it sits 5.9 to 6.8% high and at 100 C 5.8 to
+7.6% low. The SoC must set the code for the operating temperature, for example
+from its temperature sensor, with one step of code for each 40 to 50 degrees
+or so (the codes that the search chooses at 0, 27, 50, 75 and 100 C are in
+`doc/drift.md`). Alternatively, a reference current that rises with
+temperature cancels the drift: f0 moves as about I^0.58 to I^0.68 with the
+bias current, so a reference with a temperature coefficient of about
++1900 ppm/C (a little over half of a PTAT current's +3300 ppm/C at 27 C) holds
+f0 at one code. The pedestal copies the same reference, so such a reference
+also moves the output's zero by about 19 nA per degree (1.9 uA over 0 to
+100 C), which a DC-coupled system must then calibrate.
 
 ![f0 at the code chosen at 27 C](img/drift.png)
 
@@ -331,7 +332,7 @@ The 2 pF of the source adds to C1 and is part of the trimmed f0.
 ### The reference at `iref`
 
 `iref` takes 10 uA at @@IREFV@@ V (`dc` bench, CI run, extracted). The bias currents, and
-with them f0, follow the reference as about I^0.65 (`make drift`, extracted), and the 10 uA pedestal at
+with them f0, follow the reference as about I^0.58 to I^0.68 (`make drift`, extracted), and the 10 uA pedestal at
 `in` copies it one to one. Every 0.1% of error in `iref` therefore moves the
 output's zero by 10 nA, and the offset figures above hold for a reference
 within about 0.5% of 10 uA (50 nA). The `noise` bench measures the reference's transfer
