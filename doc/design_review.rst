@@ -45,8 +45,8 @@ plan added cases S1 and S2. No limit was eased for any of them.
        over 10% in f0, wider than the 0.95 to 1.05 MHz window.
      - risks f0 rows
      - Trim ratio from integer units, set from the simulated f0 per code.
-       As built, r is about 1.125 in current (9:8, 19:15 and 83:52), 8.5
-       to 8.9% in f0, and the corners use codes 1 to 6.
+       As built, r is about 1.125 in current (9:8, 19:15 and 83:52), 6.8
+       to 8.8% in f0, and the corners use codes 1 to 7.
      - ``trim`` prints ``max_step_pct``
    * - R5
      - Picking the code at the -90 degree point reads f0 8.5% low, because
@@ -120,8 +120,8 @@ T7. Their figures were measured on the schematic outside CI.
      - Offset is fitted against the currents read at the ``in`` and
        ``iref`` pins. The rest came from the follower's two I_B/2 copies,
        which saw different VDS errors; the nmos-side copy now has a
-       regular-Vt cascode (``doc/notes/cf-offset.md``). The CI run gives -46
-       to +32 nA over the corners, extracted.
+       regular-Vt cascode (``doc/notes/cf-offset.md``). The CI run gives -43
+       to +32 nA over the corners, every block extracted.
      - ``dc`` row ``dc_offset`` at every corner
    * - T3
      - Over 20 mismatch samples at tt the offset spreads with a sigma of
@@ -130,7 +130,7 @@ T7. Their figures were measured on the schematic outside CI.
      - The OTA's leg mirrors and the follower's I_B/2 copies are sized for
        matching as far as the mirror pole lets Q stay under 0.85 at ff
        (``doc/notes/ota-offset-mismatch.md``, ``doc/notes/cf-offset.md``).
-       The CI run gives a sigma of 421 nA, extracted, so the row stays in
+       The CI run gives a sigma of 388 nA, every block extracted, so the row stays in
        ``signoff/pending`` with its best figure after three attempts.
      - ``dc`` row ``dc_offset_mismatch``, 20 samples at tt
    * - T4
@@ -151,7 +151,7 @@ T7. Their figures were measured on the schematic outside CI.
      - The bench runs codes 0, 7 and the searched one, with 0 and 20 uA
        in and with 10 uA drawn into or out of ``z``. The bias master, the
        follower's output mirrors and cascode replicas and the OTA's nmos
-       stack are sized for it. The CI run gives at least 53.8 mV, extracted.
+       stack are sized for it. The CI run gives at least 52.3 mV, every block extracted.
      - ``headroom`` at every corner
    * - T6
      - Every bench returns the sense mirror's 1 Mohm to the rest level of
@@ -193,7 +193,7 @@ CI run named in the README unless the row says otherwise.
        decks name it by a lowercase relative path
        (``doc/notes/cosim-lowercase-path.md``).
      - ``make`` in a fresh clone under ``/tmp/Loncaf Review``-style folders
-       with capitals, with an empty HOME (@@U1)
+       with capitals, with an empty HOME: passed, top bench gain 1.00065 at tt (2026-12-25)
    * - U2
      - ``out_of_reach`` of ``dc_offset_mismatch`` listed sentences, which
        signoff refuses, and the pending text counted attempts that the
@@ -209,7 +209,8 @@ CI run named in the README unless the row says otherwise.
      - risks latch-up
      - Every ring of every block is wired to its rail.
        ``scripts/tap_distance.py`` reads the GDS.
-     - @@U3
+     - ``scripts/tap_distance.py`` on every drawn GDS: no diffusion over
+       0.34 um from a wired tap of its own well in any block
    * - U4
      - The follower's translinear quad was not matched as drawn (M1 and M4
        4.93 um apart, M2 and M3 15.6 um apart), while the README called it
@@ -219,7 +220,8 @@ CI run named in the README unless the row says otherwise.
        three mirrored deep n-well pockets (2, 3 3, 2), and each cascode
        pair split on one centroid (``doc/notes/cf-layout.md``).
      - ``scripts/centroids.py``: 0.000 um for both pairs and both cascode
-       pairs; ``trim`` extracted @@U4
+       pairs; ``trim`` with every block extracted gives f0 after trim of
+       0.976 to 1.028 MHz and Q of 0.728 to 0.829 (CI run)
    * - U5
      - The OTA's tail copies were drawn ABABABABAB, their centroids
        5.72 um apart.
@@ -263,7 +265,7 @@ CI run named in the README unless the row says otherwise.
        with several edges in both directions, a tone with a start-up
        transient, unequal margins in both orders, the tie in both
        orders, and an analytic reference written out as polynomials.
-     - ``tests/`` (@@U9 cases)
+     - ``tests/`` (89 cases in ``make test``)
    * - U10
      - With ``vdd`` ramping 0 to 1.62 V in 10 us and ``rst_n`` high, the
        sequencer counted during the ramp and ``ready`` rose with the output
@@ -275,7 +277,8 @@ CI run named in the README unless the row says otherwise.
        extracted the end of the ramp met ``ready`` at ff_hot
        (``doc/notes/power-on-ramp-end.md``). The datasheet gives the
        power-up rules.
-     - ``power_on`` row at ss_cold and ff_hot (@@U10); ``logic`` bench
+     - ``power_on`` row at ss_cold and ff_hot (error after ``ready`` 0.078% at both, every block extracted,
+       CI run); ``logic`` bench
        drops ``vdd_ok`` at every cycle of a wake
    * - U11
      - Changing the trim pins while running gives a glitch of some hundred

@@ -16,7 +16,7 @@ OTA senses `z` and drives one leg back into `f` and a matched leg into `out`:
     I_out / I_in = gm / (Rf C1 C2 s^2 + C2 s + gm),   w0 = sqrt(gm / (Rf C1 C2)),   Q = sqrt(Rf gm C1 / C2)
 
 Rf of the follower is set by its bias I_B and gm of the OTA by its tail I_S. A
-3-bit trim scales both together, which moves f0 by about 8.6% a code and leaves
+3-bit trim scales both together, which moves f0 by about 8% a code and leaves
 Q alone.
 
 ```
@@ -40,7 +40,7 @@ Q alone.
 | `vdd` | supply | 1.62 to 1.98 V | analog supply |
 | `vss` | supply | 0 V | analog and logic ground |
 | `vccd` | supply | the same rail as `vdd` | sequencer supply |
-| `in` | current in | 0.49 to 0.87 V, see below | sense current, 0 to 20 uA, into the macro |
+| `in` | current in | 0.49 to 0.86 V, see below | sense current, 0 to 20 uA, into the macro |
 | `out` | current out | 0.58 to 1.17 V | low-pass current, plus or minus 10 uA around zero, into a resistor to mid-rail |
 | `iref` | current in | 0.84 to 1.04 V | 10 uA reference, sunk by the macro |
 | `trim0`, `trim1`, `trim2` | in | CMOS levels on `vdd` | f0 trim code, `trim0` is the LSB, changed through a power-down cycle (see Trim) |
@@ -88,24 +88,25 @@ parameters from block runs at the same corner.
 
 | Figure | Min | Typ | Max | Limit | Source |
 |---|---|---|---|---|---|
-| f0 after trim, MHz | 0.966 | 0.966 | 1.020 | 0.95 to 1.05 | extracted, `trim` |
-| Q | 0.719 | 0.776 | 0.822 | 0.6 to 0.85 | extracted, `trim` |
-| f0 before trim (code 3), MHz | 0.766 | 0.966 | 1.165 |  | extracted, `trim` |
-| f0 step between adjacent codes, % | 8.52 | 8.66 | 8.84 |  | extracted, `trim` |
+| f0 after trim, MHz | 0.976 | 1.028 | 1.028 | 0.95 to 1.05 | extracted, `trim` |
+| Q | 0.728 | 0.778 | 0.829 | 0.6 to 0.85 | extracted, `trim` |
+| f0 before trim (code 3), MHz | 0.758 | 0.954 | 1.148 |  | extracted, `trim` |
+| Largest f0 step between adjacent codes, % | 8.45 | 8.61 | 8.80 |  | extracted, `trim` |
 | DC current gain, 0 to 20 uA | 0.9985 | 0.9990 | 0.9992 |  | extracted, `dc` |
 | Passband gain at 100 kHz, whole circuit after wake-up | 0.999 | 1.001 | 1.002 | 0.95 to 1.05 | extracted, `top` |
-| Output offset, nA | -46 | -15 | 32 |  | extracted, `dc` |
-| Input-referred noise, 10 kHz to 1 MHz, nA rms | 9.3 | 10.5 | 13.2 | 20 | extracted, `noise` |
-| THD at 100 kHz, 10 uA DC plus 10 uA peak, % | 0.11 | 0.28 | 0.48 | 1 | extracted, `thd` |
-| Loop phase margin, degrees | 59.3 | 61.3 | 64.1 | 45 | extracted, `loop` |
-| Least saturation margin of any device, mV | 53.8 | 58.1 | 64.4 | 50 | extracted, `headroom` |
-| Active supply current on `vdd`, uA | 154 | 190 | 292 | 360 at tt | extracted, `supply` |
+| Output offset, nA | -43 | -15 | 32 |  | extracted, `dc` |
+| Input-referred noise, 10 kHz to 1 MHz, nA rms | 9.3 | 10.9 | 13.2 | 20 | extracted, `noise` |
+| THD at 100 kHz, 10 uA DC plus 10 uA peak, % | 0.11 | 0.19 | 0.48 | 1 | extracted, `thd` |
+| Loop phase margin, degrees | 58.8 | 61.2 | 63.7 | 45 | extracted, `loop` |
+| Least saturation margin of any device, mV | 52.3 | 56.8 | 63.4 | 50 | extracted, `headroom` |
+| Active supply current on `vdd`, uA | 159 | 212 | 294 | 360 at tt | extracted, `supply` |
 | Active current on `vccd` (10 MHz clock), uA | 1.6 | 1.9 | 2.3 |  | extracted, `supply` |
-| Power-down current, `vdd`, `vccd` and reference, uA | 0.029 | 0.032 | 0.242 | 1 | extracted, `supply` |
-| Wake-up, fall of `pd` to `ready` with the output within 1%, us | 4.20 | 4.20 | 4.20 | 5 | extracted, `wake` |
-| Output within 1% of final, from the fall of `pd`, us | 3.28 | 3.49 | 3.93 |  | extracted, `wake` |
-| Largest output error after `ready`, % of final | 0.03 | 0.12 | 0.15 | 1 | extracted, `wake` |
-| Model f0 against the transistors, % | 0.16 | 0.51 | 0.51 | 3 | model against extracted, `model` |
+| Power-down current, `vdd`, `vccd` and reference, uA | 0.028 | 0.032 | 0.241 | 1 | extracted, `supply` |
+| Wake-up, fall of `pd` to `ready` with the output within 1%, us | 4.30 | 4.30 | 4.30 | 5 | extracted, `wake` |
+| Output within 1% of final, from the fall of `pd`, us | 3.32 | 3.52 | 4.09 |  | extracted, `wake` |
+| Largest output error after `ready`, % of final | 0.03 | 0.05 | 0.29 | 1 | extracted, `wake` |
+| Largest output error after `ready` at power-up, % of final (ss_cold and ff_hot only) | 0.078 |  | 0.078 | 1 | extracted, `power_on` |
+| Model f0 against the transistors, % | 0.21 | 0.33 | 0.33 | 3 | model against extracted, `model` |
 | Sequencer bench failures, unknown outputs after reset |  | 0, 0 |  | 0, 0 | Icarus, `logic` |
 
 ### Offset and gain under mismatch
@@ -113,15 +114,15 @@ parameters from block runs at the same corner.
 The trim sets only f0, so the output offset and the gain error are not
 trimmed. The `dc` bench fits a line to the output over 0 to 20 uA in, with the
 offset at zero net input (the current into `in` less the current into `iref`,
-both read at the pins). Over 20 fixed-seed mismatch samples at tt, with the core
+both read at the pins). Over 20 fixed-seed mismatch samples at tt, with every block
 extracted (CI run):
 
 | Figure | Mean | Sigma | Least | Greatest |
 |---|---|---|---|---|
-| Output offset, nA | -248 | 421 | -1150 | +496 |
-| DC gain | 1.003 | 0.0063 | 0.994 | 1.020 |
+| Output offset, nA | -172 | 388 | -778 | +672 |
+| DC gain | 0.9989 | 0.0066 | 0.979 | 1.009 |
 
-The offset sigma is 2.1% of the 20 uA full scale, against the project's own
+The offset sigma is 1.9% of the 20 uA full scale, against the project's own
 goal of 1% (200 nA), which is not met. Most of it comes from the lvt pfet
 copies in the OTA's output legs, which cannot grow without lowering the mirror
 pole until Q passes 0.85 at the fast corners. A system that needs better
@@ -132,23 +133,24 @@ should calibrate the offset at zero input.
 The code is a 3-bit number on `trim2..trim0`. Each
 code scales I_B and I_S together by a fixed ratio (9:8 for `trim0`, 19:15 for
 `trim1`, 83:52 for `trim2`, close to 1.125, 1.125^2 and 1.125^4), so f0 rises
-by 8.5 to 8.8% a code and Q does not move. f0 at every code and corner, core
+by 6.8 to 8.8% a code (the larger steps at the low codes) and Q does not
+move. f0 at every code and corner, every block
 extracted (CI run, `trim` bench):
 
 | Code | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| 0 | 0.758 | 0.680 | 0.603 | 0.910 | 0.793 |
-| 1 | 0.823 | 0.738 | 0.654 | **0.990** | 0.862 |
-| 2 | 0.893 | 0.801 | 0.709 | 1.075 | 0.935 |
-| 3 | **0.966** | 0.866 | 0.766 | 1.165 | **1.012** |
-| 4 | 1.042 | 0.934 | 0.826 | 1.254 | 1.091 |
-| 5 | 1.122 | **1.004** | 0.888 | 1.353 | 1.175 |
-| 6 | 1.206 | 1.078 | 0.954 | 1.457 | 1.264 |
-| 7 | 1.293 | 1.151 | **1.020** | 1.564 | 1.355 |
+| 0 | 0.749 | 0.673 | 0.598 | 0.897 | 0.784 |
+| 1 | 0.813 | 0.730 | 0.648 | **0.976** | 0.852 |
+| 2 | 0.882 | 0.792 | 0.702 | 1.059 | 0.924 |
+| 3 | 0.954 | 0.855 | 0.758 | 1.148 | **0.999** |
+| 4 | **1.028** | 0.923 | 0.817 | 1.235 | 1.076 |
+| 5 | 1.106 | **0.992** | 0.878 | 1.332 | 1.159 |
+| 6 | 1.189 | 1.065 | 0.942 | 1.433 | 1.246 |
+| 7 | 1.274 | 1.137 | **1.007** | 1.538 | 1.335 |
 
 The bold entry is the code nearest 1 MHz, which the benches choose. To pick a
 code, measure f0 at one code (or the corner frequency of the step response),
-and step by ln(1 MHz / f0) / ln(1.086) codes. With steps of at most 8.8% the
+and step by ln(1 MHz / f0) / ln(1.079) codes. With steps of at most 8.8% the
 chosen code leaves f0 within 4.4% of 1 MHz.
 
 ### Changing the code while running
@@ -218,42 +220,51 @@ the core are off and both capacitor nodes are shorted to the replica outputs,
 which are pulled to `vss`. The sense current flows to `vss` through the clamp
 on `f`. `out` carries no current.
 
-When `pd` falls, the request passes a two-flop synchroniser. The sequencer then
-raises `bias_en` and `rep_en`, and the replica precharges C1 and C2 to their
+When `pd` falls, the vdd-good detector raises `vdd_ok` within 25 ns, which
+lets go of the sequencer's reset, and the request passes a two-flop
+synchroniser. The sequencer raises `bias_en` and `rep_en` on the third clock
+edge after `vdd_ok` rises, and the replica precharges C1 and C2 to their
 operating levels through the closed clamps for 22 cycles. It then releases the
 clamps, turns the replica off one cycle later, and raises `ready` 18 cycles
 after the release. A rise of `pd` or a fall of `rst_n` at any time returns every
 output to the power-down state at once.
 
 ```
- clk     _|~|_|~|_|~|_|~|_ ... _|~|_|~|_|~|_ ... _|~|_|~|_
- pd      ~~~~\_________________________________________________
- bias_en ________/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
- rep_en  ________/~~~~~~~~~~~~~~~~~~~~~~~~~~~~\________________
- clamp   ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\__________________
- ready   ____________________________________________/~~~~~~~~~
- out     zero ... |  not valid (bias starting)      | settling | valid
-         |<- 2 -->|<-------- 22 cycles -------->|<-- 18 -->|
-         0       0.2 us                        2.4 us     4.2 us
+ clk     _|~|_|~|_|~|_|~|_|~|_ ... _|~|_|~|_|~|_ ... _|~|_|~|_
+ pd      ~~~~\___________________________________________________
+ vdd_ok  _____/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+ bias_en __________/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+ rep_en  __________/~~~~~~~~~~~~~~~~~~~~~~~~~~~~\_________________
+ clamp   ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\___________________
+ ready   ______________________________________________/~~~~~~~~~
+ out     zero ...  |  not valid (bias starting)      | settling | valid
+         |<-- 3 -->|<-------- 22 cycles -------->|<-- 18 -->|
+         0        0.3 us                        2.5 us     4.3 us
 ```
 
-The times are those of the `wake` bench, whose `pd` falls with a clock edge, so
-the first edge counts. A `pd` that falls between edges adds up to one cycle.
+The times are those of the `wake` bench at tt, read from a copy of its deck
+that also saves the sequencer's outputs (`vdd_ok` 16 ns after the fall of
+`pd`, `bias_en` at 0.3 us, the clamps released at 2.5 us, `ready` at 4.3 us,
+every block extracted). Its `pd` falls with a clock edge, which comes before
+`vdd_ok` and so does not count. A `pd` that falls more than 25 ns before an
+edge lets that edge count and gets `ready` up to one cycle sooner, so 4.3 us
+at 10 MHz is the longest wake-up.
 `out` is not valid during the precharge: as the bias bank and the OTA come up
 it swings by more than full scale for a few hundred nanoseconds and then rests
 at a level set by the clamped core, not by the input. After the release it
-enters its 1% band 3.28 to 3.93 us after the fall of `pd` and moves by at most
-0.15% after `ready` (extracted CI run). The system must ignore `out` until
+enters its 1% band 3.32 to 4.09 us after the fall of `pd` and moves by at most
+0.29% after `ready` (extracted CI run). The system must ignore `out` until
 `ready` is high.
 
-The counts are parameters of the RTL (PRECHARGE_CYCLES 22, SETTLE_CYCLES 19),
-so every time scales with the clock period. The clock must lie between 9 and
-11 MHz. At 11 MHz the 22 cycles of precharge last 2.0 us, against the 1.72 us
-that C2 needs at ss_cold (block bench `wake`, schematic), and the 18 cycles
-before `ready` last 1.64 us, against the 1.53 us that the output takes to
-settle after the release at ff_hot (extracted CI run). At 9 MHz the wake-up
-takes 4.8 us with a `pd` that falls between edges, against the 5 us limit. These
-bounds are worked from the counts and the 10 MHz runs. Only 10 MHz was
+The counts are parameters of the RTL (PRECHARGE_CYCLES 22, SETTLE_CYCLES 19,
+the latter counted from the release decision, one cycle before the clamps
+open), so every time scales with the clock period. The clock must lie between
+9 and 11 MHz. At 11 MHz the 22 cycles of precharge last 2.0 us, against the
+1.72 us that C2 needs at ss_cold (block bench `wake`, schematic), and the 18
+cycles before `ready` last 1.64 us, against the 1.59 us that the output takes
+to come within 1% after the release at ff_hot (extracted CI run). At 9 MHz the
+wake-up takes at most 43 cycles and 25 ns, 4.8 us, against the 5 us limit.
+These bounds are worked from the counts and the 10 MHz runs. Only 10 MHz was
 simulated with the transistors.
 
 ![Wake-up](img/wake.png)
@@ -313,15 +324,15 @@ Three rules hold the rest:
 
 `in` is the follower's low-impedance node, held near `vrf` by the loop, so its
 DC level belongs to the macro and moves with corner and code (CI run, `trim`
-bench, core extracted):
+bench, every block extracted):
 
 | Level of `in` at rest, V | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| code 0 | 0.69 | 0.81 | 0.65 | 0.65 | 0.49 |
-| code 7 | 0.76 | 0.87 | 0.73 | 0.72 | 0.58 |
+| code 0 | 0.68 | 0.80 | 0.64 | 0.64 | 0.49 |
+| code 7 | 0.75 | 0.86 | 0.72 | 0.71 | 0.57 |
 
 The sense mirror must hold its current with `in` anywhere from 0.49 to
-0.87 V. Its finite output resistance R_s makes an
+0.86 V. Its finite output resistance R_s makes an
 error of (V_in - V_0) / R_s, where V_0 is the level at which the mirror's
 current is specified. For R_s of 1 Mohm with V_0 in the middle of the span
 (0.68 V), the error is at most 0.19 uA (1% of full scale), and it falls in

@@ -35,4 +35,4 @@ All figures are schematic. Offset and Q spreads are from `signoff sim` of the `d
 
 ## The shipped circuit
 
-The table's figures come from the schematic before the follower's later changes (`cf-offset.md`). The shipped circuit, with every block extracted, gives a sigma of @@SIGMA@@ nA over the same 20 seeds at tt in the CI run named in the README. It is higher than the 421 nA of the run before, because the trim search at tt now picks code 4, whose 12.5% more bias current scales the offset with it (`fit-zero.md`). The three attempts are recorded in `doc/records/dc-offset-mismatch-1.md` to `-3.md`.
+The table's figures come from the schematic before the follower's later changes (`cf-offset.md`). The shipped circuit, with every block extracted, gives a sample sigma of 388 nA over the same 20 seeds at tt in the CI run named in the README. Earlier CI runs gave 421 nA (core extracted, code 3 at tt) and 460 nA (every block extracted, code 4 at tt, before the detector's slope guard). With 20 samples the sample sigma is itself uncertain by about 16% (one standard error), so these differ by no more than the sampling allows; each is over twice the 200 nA goal. The three attempts are recorded in `doc/records/dc-offset-mismatch-1.md` to `-3.md`.
