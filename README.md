@@ -177,51 +177,58 @@ rises.
 ## Results
 
 The per-corner columns come from the last CI run of 2026-12-25 (`.ci/run` on
-a clean clone, `signoff run signoff/loncaf.toml`) and are **extracted**: the
-follower, the OTA and the capacitor array are simulated from their layouts,
-and the bias bank, the wake-up network and the wires between blocks are
-schematic with estimated loads. The last column gives the range over the five
-corners of the same benches on the **schematic** of every block
-(`signoff sim signoff/loncaf.toml BENCH --schematic`, run the same day on the
-same circuits). Each bench first finds its own trim code. Mismatch figures are
-20 fixed-seed samples at tt.
+a clean clone, `signoff run signoff/loncaf.toml`) and are **extracted**: every
+analog block (the follower, the OTA, the capacitor array, the bias bank, the
+wake-up network and the vdd-good detector) is simulated from its layout, and
+the wires between blocks are schematic with estimated loads. The last column
+gives the range over the five corners of the same benches on the
+**schematic** of every block (`signoff sim signoff/loncaf.toml trim dc noise
+thd loop wake top supply headroom --schematic --samples 0`, run the same day
+on the same circuits). Each bench first finds its own trim code. Mismatch
+figures are 20 fixed-seed samples at tt.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Schematic, over the corners |
 |---|---|---|---|---|---|---|---|
-| trim code chosen |  | 3 | 5 | 7 | 1 | 3 | 0 to 6 |
-| f0 before trim (code 3), MHz |  | 0.966 | 0.866 | 0.766 | 1.165 | 1.012 | 0.805 to 1.237 |
-| f0 after trim, MHz | 0.95 to 1.05 | 0.966 | 1.004 | 1.020 | 0.990 | 1.012 | 0.966 to 1.021 |
-| Q | 0.6 to 0.85 | 0.776 | 0.728 | 0.719 | 0.820 | 0.822 | 0.730 to 0.828 |
-| largest f0 step between codes, % |  | 8.66 | 8.57 | 8.52 | 8.84 | 8.74 | 8.51 to 8.83 |
-| input-referred noise, 10 kHz to 1 MHz, nA rms | 20 (stretch 12) | 10.5 | 11.4 | 13.2 | 9.3 | 10.8 | 8.9 to 12.6 |
-| THD, 10 uA DC plus 10 uA peak at 100 kHz, % | 1 (stretch 0.3) | 0.28 | 0.15 | 0.11 | 0.48 | 0.28 | 0.13 to 0.67 |
-| wake-up, pd fall to ready and output within 1%, us | 5 | 4.20 | 4.20 | 4.20 | 4.20 | 4.20 | 4.20 |
-| output within 1% from pd fall, us |  | 3.49 | 3.55 | 3.30 | 3.28 | 3.93 | 3.31 to 3.95 |
-| largest error after ready, % of final | 1 (project row) | 0.12 | 0.15 | 0.03 | 0.09 | 0.15 | 0.04 to 0.18 |
-| power-down current, vdd, vccd and reference, uA | 1 | 0.032 | 0.029 | 0.038 | 0.035 | 0.242 | 0.029 to 0.232 |
-| active current on vdd, uA | 360 (tt) | 190 | 228 | 292 | 154 | 196 | 137 to 260 |
-| passband gain at 100 kHz, whole circuit | 0.95 to 1.05 | 1.001 | 0.999 | 0.999 | 1.002 | 1.002 | 1.000 to 1.002 |
-| loop phase margin, degrees | 45 | 61.3 | 63.7 | 64.1 | 59.3 | 59.3 | 58.8 to 63.5 |
-| least saturation margin, mV | 50 (project row) | 58.1 | 57.9 | 64.4 | 53.8 | 57.9 | 53.3 to 64.9 |
-| output offset, nA | -50 to 50 (project row) | -15 | -46 | -5 | -14 | 32 | -41 to 29 |
+| trim code chosen |  | 4 | 5 | 7 | 1 | 3 | 0 to 6 |
+| f0 before trim (code 3), MHz |  | 0.954 | 0.855 | 0.758 | 1.148 | 0.999 | 0.800 to 1.226 |
+| f0 after trim, MHz | 0.95 to 1.05 | 1.028 | 0.992 | 1.007 | 0.976 | 0.999 | 0.958 to 1.014 |
+| Q | 0.6 to 0.85 | 0.778 | 0.738 | 0.728 | 0.829 | 0.827 | 0.730 to 0.826 |
+| largest f0 step between codes, % |  | 8.61 | 8.53 | 8.45 | 8.80 | 8.68 | 8.51 to 8.81 |
+| input-referred noise, 10 kHz to 1 MHz, nA rms | 20 (stretch 12) | 10.9 | 11.4 | 13.2 | 9.3 | 10.7 | 8.9 to 12.6 |
+| THD, 10 uA DC plus 10 uA peak at 100 kHz, % | 1 (stretch 0.3) | 0.19 | 0.15 | 0.11 | 0.48 | 0.28 | 0.13 to 0.67 |
+| wake-up, pd fall to ready and output within 1%, us | 5 | 4.30 | 4.30 | 4.30 | 4.30 | 4.30 | 4.30 |
+| output within 1% from pd fall, us |  | 3.52 | 3.66 | 3.32 | 3.56 | 4.09 | 3.41 to 4.05 |
+| largest error after ready, % of final | 1 (project row) | 0.05 | 0.13 | 0.03 | 0.21 | 0.29 | 0.04 to 0.18 |
+| largest error after ready at power-up, % of final | 1 (project row) |  | 0.078 |  |  | 0.078 | not run |
+| power-down current, vdd, vccd and reference, uA | 1 | 0.032 | 0.028 | 0.038 | 0.036 | 0.241 | 0.028 to 0.233 |
+| active current on vdd, uA | 360 (tt) | 212 | 230 | 294 | 159 | 200 | 141 to 262 |
+| passband gain at 100 kHz, whole circuit | 0.95 to 1.05 | 1.001 | 1.000 | 0.999 | 1.002 | 1.002 | 1.000 to 1.002 |
+| loop phase margin, degrees | 45 | 61.2 | 63.2 | 63.7 | 58.8 | 58.9 | 58.8 to 63.5 |
+| least saturation margin, mV | 50 (project row) | 56.8 | 57.1 | 63.4 | 52.3 | 57.1 | 53.3 to 64.9 |
+| output offset, nA | -50 to 50 (project row) | -15 | -43 | -2 | -15 | 32 | -41 to 29 |
 | DC gain, 0 to 20 uA |  | 0.9990 | 0.9989 | 0.9985 | 0.9990 | 0.9992 | 0.9987 to 0.9992 |
-| level of in at rest, code 0, V |  | 0.69 | 0.81 | 0.65 | 0.65 | 0.49 | 0.49 to 0.81 |
-| level of in at rest, code 7, V |  | 0.76 | 0.87 | 0.73 | 0.72 | 0.58 | 0.58 to 0.87 |
+| level of in at rest, code 0, V |  | 0.68 | 0.80 | 0.64 | 0.64 | 0.49 | 0.49 to 0.81 |
+| level of in at rest, code 7, V |  | 0.75 | 0.86 | 0.72 | 0.71 | 0.57 | 0.58 to 0.87 |
 | level of iref, V |  | 0.97 | 1.04 | 0.91 | 1.00 | 0.84 | 0.84 to 1.04 |
-| model f0 against the transistors, % | 3 | 0.51 | 0.16 | 0.27 | 0.26 | 0.38 | not run |
+| model f0 against the transistors, % | 3 | 0.33 | 0.29 | 0.27 | 0.25 | 0.21 | not run |
+
+The `power_on` row runs at ss_cold and ff_hot, where the detector's
+threshold sits nearest the top of the supply and farthest below it. The
+schematic run picks lower codes than the extracted one, because the drawn
+blocks add capacitance to C1 and C2 (`doc/notes/caps-extracted-f0.md`)
+and lower f0 at a code by 5 to 6%.
 
 The drawn core alone (`signoff run signoff/loncaf_core.toml`, same CI run)
-gives f0 after trim of 0.966 to 1.020 MHz over the five corners, with DRC clean
+gives f0 after trim of @@COREF0@@ MHz over the five corners, with DRC clean
 in both decks and LVS matched for every block.
 
-Over 20 mismatch samples at tt, with the core extracted, f0 after trim stays
-within 0.965 to 1.038 MHz and Q within 0.755 to 0.800 (schematic: 0.966 to
-1.039 MHz, 0.764 to 0.800). The output offset spreads with a sigma of 421 nA
-(range -1150 to +496 nA) and the DC gain with a sigma of 0.63% (0.994 to
-1.020). The schematic gives 416 nA and 0.66%. That offset row is missed and
-stands in `signoff/pending` with its best figure, because the lvt pmos copies
-in the OTA's legs set most of it and larger ones lower the mirror pole until Q
-passes 0.85 at ff (`doc/notes/ota-offset-mismatch.md`).
+Over 20 mismatch samples at tt, with every block extracted, f0 after trim
+stays within 0.964 to 1.040 MHz and Q within 0.765 to 0.835. The output offset
+spreads with a sample sigma of 388 nA (mean -172 nA, range -778 to +672 nA)
+and the DC gain with a sigma of 0.66% (0.979 to 1.009). That offset row is
+missed and stands in `signoff/pending` with its best figure, because the lvt
+pmos copies in the OTA's legs set most of it and larger ones lower the mirror
+pole until Q passes 0.85 at ff (`doc/notes/ota-offset-mismatch.md`).
 
 The model row compares the Verilog-A model, with its parameters from block
 runs of the extracted core at the same corner and code, against the

@@ -313,7 +313,13 @@ Three rules hold the rest:
   may pass the detector's threshold, which is as low as 1.17 V at ff_hot,
   without tripping the slope guard, and then `ready` can rise before `vdd` is
   in its range. Such a supply must be held off with `pd` high or `rst_n` low
-  until it is in range. @@RAMPRULE@@
+  until it is in range. One slow case was run: the `power_on` bench with a
+  100 us ramp (`SIGNOFF_RAMP_US=100`, every block extracted, outside CI, on
+  the circuits of the CI run) let `vdd_ok` through at 1.52 V at ss_cold and
+  1.17 V at ff_hot, and `ready` rose at 1.59 and 1.26 V, before `vdd` was in
+  range. The output still stayed within 0.10% (ss_cold) and 0.16% (ff_hot) of
+  its final value after `ready`, but no other slope or shape was run, and
+  below 1.62 V the macro is not characterised, so the rule stands.
 - `vccd` is the same supply as `vdd`. Where the system's own reset comes up
   later, it must hold `rst_n` low until the sequencer's flops are powered, as
   for any logic.

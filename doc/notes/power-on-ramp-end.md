@@ -25,3 +25,14 @@ Whenever the ramp ends after the clamps release, the kick lands after `ready`, a
 The detector now holds `vdd_ok` low while `vdd` rises fast. `slow` follows `vdd` through XRSL and XCSL (about 7 us), and an lvt pmos (XSL) turns on when `vdd` leads `slow` by about 0.5 V, that is, on a ramp faster than about 0.08 V/us at ff_hot and 0.15 V/us at ss_cold. Its output is ANDed with the threshold comparator, so a fast ramp starts the wake-up only after it has ended. Once `vdd` is steady, `slow` equals `vdd` and the guard draws nothing, so the rise of `pd` and the wake-up from power-down are unchanged. XSL sits behind its own header cut by `pd`, because an lvt pmos of this size leaked 240 nA at ff_hot in power-down without it.
 
 The detector alone (schematic, `benches/blocks/vdet.sp`) then holds `vdd_ok` until the end of the ramp for 10 to 25 us ramps at ff_hot and for 10 us ramps at every corner, and lets slower ramps through at the threshold. The same hand-run deck at ff_hot with the new detector as a schematic gave 0.075% of error after `ready` for 10, 14, 20 and 30 us ramps.
+
+## Slow ramps
+
+A ramp slower than the guard's slope passes at the threshold, so `ready` can rise before `vdd` is in range. One such case was run on the circuits of the clean-clone CI run of 2026-12-25, every block extracted, outside CI: `SIGNOFF_RAMP_US=100 signoff sim signoff/loncaf.toml power_on --corner ss_cold` and the same at ff_hot, each with `vccd` ramping with `vdd` and up first.
+
+| Corner | `vdd_ok` rises at, V | `ready` rises at, V | before the ramp ends, us | Error after `ready`, % |
+|---|---|---|---|---|
+| ss_cold (ramp to 1.62 V) | 1.52 | 1.59 | 0.9 | 0.10 |
+| ff_hot (ramp to 1.98 V) | 1.17 | 1.26 | 35.5 | 0.16 |
+
+The output stayed within its 1% there, but these are two points of one slope, and the macro is not characterised below 1.62 V, so the datasheet keeps the rule that a supply slower than 0.15 V/us is held off with `pd` or `rst_n` until it is in range.
