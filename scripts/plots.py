@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT))
 from meas import rawfile, response  # noqa: E402
 
 RUN = ROOT / "build" / "signoff" / "loncaf" / "spec"
-LABEL = "core extracted, signoff run"
+LABEL = "every block extracted, CI run"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 OUT = ROOT / "doc" / "img"
 

@@ -118,7 +118,22 @@ pfets each in their own n-well, and every guard ring is wired to its rail
 wired tap in any block). Supply rails are sized for under 1 mV of drop at full
 current, by the hand estimates in each block's layout note under `doc/notes/`.
 
-@@AREATABLE@@
+Areas from LVS in the CI run named under Results (`signoff run
+signoff/loncaf_core.toml`, read by `scripts/area_estimate.py`); only the
+channels between blocks are estimated, as a 16 um channel along one side of
+each block, until the analog top is drawn:
+
+| Block | Area, um2 | Source |
+|---|---|---|
+| `loncaf_cf` | 14,265 | LVS |
+| `loncaf_ota` | 22,372 | LVS |
+| `loncaf_caps` | 52,667 | LVS |
+| `loncaf_bias` | 129,972 | LVS |
+| `loncaf_wake` | 15,826 | LVS |
+| `loncaf_vdet` | 8,485 | LVS |
+| the six blocks | 243,586 | sum |
+| channels between blocks | 17,231 | estimate, `scripts/area_estimate.py` |
+| analog macro | 260,817 (0.26 mm2) | blocks plus estimated channels |
 
 Both DRC decks are clean and LVS matches for each block
 (`signoff run signoff/loncaf_core.toml` in the CI run named under Results).
@@ -219,7 +234,7 @@ blocks add capacitance to C1 and C2 (`doc/notes/caps-extracted-f0.md`)
 and lower f0 at a code by 5 to 6%.
 
 The drawn core alone (`signoff run signoff/loncaf_core.toml`, same CI run)
-gives f0 after trim of @@COREF0@@ MHz over the five corners, with DRC clean
+gives f0 after trim of 0.974 to 1.028 MHz over the five corners, with DRC clean
 in both decks and LVS matched for every block.
 
 Over 20 mismatch samples at tt, with every block extracted, f0 after trim

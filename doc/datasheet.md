@@ -294,14 +294,26 @@ kicks the output by a few hundred nA for about half a microsecond, and
 without the guard that kick met `ready` (`doc/notes/power-on-ramp-end.md`). A
 fast ramp therefore starts the wake-up only after it has ended. Once `vdd` is
 steady the guard draws nothing and leaves the wake-up from power-down as it
-is. @@VDETGUARD@@
+is.
+In the `power_on` runs of the CI run (10 us ramps, every block extracted) the
+guard held `vdd_ok` low until the ramp had ended at both corners, and `ready`
+rose 5.8 us (ss_cold) and 11.4 us (ff_hot) after the end of the ramp.
 
 The `power_on` bench ramps `vdd` from 0 to its corner value in 10 us
 with `pd` low and `rst_n` high, the sequencer co-simulated, and `vccd` either
 ramping with `vdd` or up first (both cases gave the same figures to the printed
 digits):
 
-@@POWERON@@
+| Corner | `vccd` | `vdd` when `vdd_ok` rises, V | `vdd` when `bias_en` rises, V | `ready` after the end of the ramp, us | Largest error after `ready`, % of final | Limit |
+|---|---|---|---|---|---|---|
+| ss_cold | ramps with `vdd` | 1.62 | 1.62 | 5.8 | 0.078 | 1 |
+| ss_cold | up first | 1.62 | 1.62 | 5.8 | 0.078 | 1 |
+| ff_hot | ramps with `vdd` | 1.98 | 1.98 | 11.4 | 0.078 | 1 |
+| ff_hot | up first | 1.98 | 1.98 | 11.4 | 0.078 | 1 |
+
+These are the CI run's `power_on` rows, every block extracted. The bench runs at
+ss_cold and ff_hot only; the other crossings of the ranges gave 0.02 to 0.11%
+(`doc/crossings.md`).
 
 Three rules hold the rest:
 
@@ -348,12 +360,12 @@ The 2 pF of the source adds to C1 and is part of the trimmed f0.
 
 ### The reference at `iref`
 
-`iref` takes 10 uA at @@IREFV@@ V (`dc` bench, CI run, extracted). The bias currents, and
+`iref` takes 10 uA at 0.84 to 1.04 V (0.97 V at tt) (`dc` bench, CI run, extracted). The bias currents, and
 with them f0, follow the reference as about I^0.58 to I^0.68 (`make drift`, extracted), and the 10 uA pedestal at
 `in` copies it one to one. Every 0.1% of error in `iref` therefore moves the
 output's zero by 10 nA, and the offset figures above hold for a reference
 within about 0.5% of 10 uA (50 nA). The `noise` bench measures the reference's transfer
-to the output against that of `in`: 1.00 at 10 kHz and 1.11 at 1 MHz (tt, CI run, extracted). A
+to the output against that of `in`: 1.00 at 10 kHz and 1.08 at 1 MHz (tt, CI run, extracted). A
 reference's noise therefore adds to the input-referred noise almost as it is.
 The macro's own noise is at most 13.2 nA rms from 10 kHz to 1 MHz (ss_hot, CI run, extracted), so
 to keep the total under 20 nA the reference may carry at most 15 nA rms in that
@@ -364,7 +376,7 @@ mirror whose own noise is inside the figures above.
 
 `out` sources and sinks up to 10 uA into a resistor to mid-rail. The benches
 terminate it as an ADC input would, 20 kohm of res_high_po to `vdd/2` with
-1 pF, which holds `out` between @@OUTMIN@@ and @@OUTMAX@@ V over the corners
+1 pF, which holds `out` between 0.58 and 1.17 V over the corners
 and the `headroom` cases (CI run, extracted). The macro is characterised only
 inside that span, so the ADC side must keep `out` there, and its mid-rail must
 sink and source the full 10 uA without moving.
@@ -389,9 +401,19 @@ signoff/loncaf_core.toml` in the CI run), and only the channels that the
 analog top will need between the blocks are estimated, by
 `scripts/area_estimate.py` (a 16 um channel along one side of each block).
 
-@@AREA@@
+| Block | Area, um2 | Source |
+|---|---|---|
+| `loncaf_cf` | 14,265 | LVS |
+| `loncaf_ota` | 22,372 | LVS |
+| `loncaf_caps` | 52,667 | LVS |
+| `loncaf_bias` | 129,972 | LVS |
+| `loncaf_wake` | 15,826 | LVS |
+| `loncaf_vdet` | 8,485 | LVS |
+| the six blocks | 243,586 | sum |
+| channels between blocks | 17,231 | estimate, `scripts/area_estimate.py` |
+| analog macro | 260,817 (0.26 mm2) | blocks plus estimated channels |
 
-The bias bank takes over half of it. Every unit of its matched groups has its
+The bias bank takes about half of it (53% of the drawn blocks). Every unit of its matched groups has its
 own guard ring and every row its own channel, and the two filter resistors
 (2 and 5 Mohm of res_high_po) lie under their MIM capacitors. Shared channels
 and multi-finger units would save about 6 to 10% each (`doc/notes/bias-layout.md`).
@@ -430,29 +452,29 @@ transistors' in the same fixture (CI run):
 
 | Parameter | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| code | 3 | 5 | 7 | 1 | 3 |
-| Rf, kohm | 10.75 | 9.03 | 8.74 | 11.95 | 11.57 |
-| gm, uS | 180.3 | 200.9 | 200.3 | 170.0 | 172.4 |
-| saturation current of the tanh law, uA | 37.1 | 49.3 | 67.0 | 27.7 | 36.8 |
-| C1 of the core, without the source's 2 pF, pF | 8.85 | 9.88 | 9.89 | 7.87 | 7.88 |
-| C2, pF | 41.9 | 46.9 | 46.9 | 37.2 | 37.2 |
+| code | 4 | 5 | 7 | 1 | 3 |
+| Rf, kohm | 10.04 | 9.20 | 8.88 | 12.14 | 11.69 |
+| gm, uS | 192.3 | 201.1 | 200.5 | 169.9 | 172.3 |
+| saturation current of the tanh law, uA | 42.7 | 49.4 | 67.1 | 27.6 | 36.7 |
+| C1 of the core, without the source's 2 pF, pF | 8.84 | 9.87 | 9.88 | 7.86 | 7.88 |
+| C2, pF | 41.6 | 46.6 | 46.6 | 36.8 | 36.8 |
 | output leg gain | 0.9991 | 0.9990 | 0.9989 | 0.9991 | 0.9993 |
-| output resistance, Mohm | 27.7 | 22.7 | 23.2 | 29.0 | 33.7 |
-| follower and OTA mirror poles, ns | 10.5, 11.7 | 8.8, 9.3 | 8.5, 10.5 | 11.7, 12.9 | 11.4, 14.3 |
-| white noise, pA/rtHz | 9.46 | 10.17 | 11.80 | 8.49 | 9.86 |
-| flicker corner, kHz | 34 | 42 | 34 | 34 | 27 |
-| f0, transistors, MHz | 0.966 | 1.004 | 1.020 | 0.990 | 1.012 |
-| f0, model, MHz | 0.962 | 1.003 | 1.017 | 0.987 | 1.009 |
-| f0 error, % | 0.51 | 0.16 | 0.27 | 0.26 | 0.38 |
-| Q, transistors and model | 0.776, 0.777 | 0.728, 0.731 | 0.719, 0.722 | 0.820, 0.825 | 0.822, 0.826 |
-| noise 10 kHz to 1 MHz, transistors and model, nA rms | 10.5, 10.2 | 11.4, 11.1 | 13.2, 12.7 | 9.3, 9.2 | 10.8, 10.5 |
+| output resistance, Mohm | 26.6 | 22.6 | 23.2 | 29.1 | 33.7 |
+| follower and OTA mirror poles, ns | 9.6, 11.3 | 8.8, 9.5 | 8.5, 10.6 | 11.7, 13.1 | 11.4, 14.5 |
+| white noise, pA/rtHz | 9.92 | 10.17 | 11.80 | 8.48 | 9.85 |
+| flicker corner, kHz | 36 | 42 | 34 | 34 | 27 |
+| f0, transistors, MHz | 1.028 | 0.992 | 1.007 | 0.976 | 0.999 |
+| f0, model, MHz | 1.024 | 0.995 | 1.010 | 0.978 | 1.002 |
+| f0 error, % | 0.33 | 0.29 | 0.27 | 0.25 | 0.21 |
+| Q, transistors and model | 0.778, 0.777 | 0.738, 0.742 | 0.728, 0.731 | 0.829, 0.835 | 0.827, 0.833 |
+| noise 10 kHz to 1 MHz, transistors and model, nA rms | 10.9, 10.7 | 11.4, 11.1 | 13.2, 12.7 | 9.3, 9.1 | 10.7, 10.5 |
 
-Without the mirror poles the same Rf, gm, C1 and C2 give f0 within 0.2% but Q
-7 to 11% low, because the mirrors add about 8 degrees of lag at 1 MHz
+Without the mirror poles the same Rf, gm, C1 and C2 give f0 0.9 to 1.3% high
+and Q 7 to 11% low, because the mirrors add about 8 degrees of lag at 1 MHz
 (`doc/notes/model-mirror-poles.md`). Longer records made with the model (THD
 over level and frequency, noise to 10 MHz, step response) are in
-`doc/model-records.md`. A 5 uA step settles to 1% in 1.11 us with 6.9%
-overshoot there (model, tt).
+`doc/model-records.md`. A 5 uA step settles to 1% in 1.03 us with 7.1%
+overshoot there (model, tt, code 4, `make model-records` of 2026-12-25).
 
 ## Sequencer
 
@@ -465,8 +487,8 @@ and a 5% derate (CI run, `flow` bench):
 | Setup slack, ns | 76.9 | 79.0 |
 | Hold slack, ns | 0.65 | 0.17 |
 | Routing and antenna violations | 0 | |
-| Die area, um2 | 2,220 | |
-| Leakage from the flow's power report, uA at 1.95 V | | 0.44 |
+| Die area, um2 | 2,224 | |
+| Leakage from the flow's power report, uA at 1.95 V | | 0.43 |
 
 The transistor-level `supply` bench, which runs the synthesised cells on
 `vccd` with the clock gated in power-down, gives 0.028 to 0.052 uA over the
