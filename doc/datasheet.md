@@ -536,8 +536,9 @@ estimates, in each block's layout note.
 The figures tagged extracted or model, and the curves, come from the last CI
 run of 2026-12-25: `.ci/run` on a clean clone, which runs `signoff run
 signoff/loncaf.toml` with every bench at the five corners and 20 fixed-seed
-mismatch samples at tt. The curves are drawn by `make plots` from a local
-`make test` of the same sources, which gave the same figures to the printed
-digits. The drift table comes from `make drift`, the model records from
-`make model-records`, and the crossings from `make crossings`, each run outside
-CI on the same circuits.
+mismatch samples at tt, and `signoff run signoff/loncaf_core.toml` with DRC,
+LVS and extraction of every drawn block. It passed (exit 0, 49 minutes on 8
+cores). The curves are drawn by `scripts/plots.py` from that run's own folder.
+The drift table comes from `make drift`, the model records from `make
+model-records`, the trim-step table from `make trim-step` and the crossings
+from `make crossings`, each run outside CI on the same circuits the same day.
