@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Writes doc/drift.md and doc/img/drift.png from a run of benches/drift.toml (make drift)."""
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -12,6 +11,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from meas import runlog  # noqa: E402
 PROCESSES = ["ss", "tt", "ff"]
 TEMPS = [0, 27, 50, 75, 100]
 CODES = range(8)
@@ -24,19 +26,11 @@ def current(code):
 
 
 def figures(run, corner):
-    log = run / "spec" / "trim" / corner / "command.log"
-    if not log.exists():
-        raise SystemExit(f"missing {log}")
-    values = {}
-    for line in log.read_text().splitlines():
-        match = re.match(r"^(\w+) = ([-+0-9.eE]+)$", line)
-        if match:
-            values[match.group(1)] = float(match.group(2))
     needed = ["code"] + [f"f0_code{c}_mhz" for c in CODES]
-    missing = [name for name in needed if name not in values]
-    if missing:
-        raise SystemExit(f"{log}: no {', '.join(missing)}")
-    return values
+    try:
+        return runlog.bench_figures(run / "spec", "trim", corner, needed)
+    except ValueError as error:
+        raise SystemExit(str(error))
 
 
 def window(f0):

@@ -18,7 +18,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from meas import distortion, noise, rawfile, settling  # noqa: E402
+from meas import distortion, noise, rawfile, runlog, settling  # noqa: E402
 
 OSDI = ROOT / "build" / "model" / "loncaf.osdi"
 WORK = ROOT / "build" / "records" / "model_work"
@@ -61,17 +61,10 @@ class RecordError(RuntimeError):
 
 
 def bench_figures(run, bench, corner):
-    log = run / "spec" / bench / corner / "command.log"
-    if not log.is_file():
-        raise RecordError(f"{log}: no log of the {bench} bench")
-    figures = {}
-    for line in log.read_text().splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            figures[name.strip()] = float(value)
-    if not figures:
-        raise RecordError(f"{log}: no figures")
-    return figures
+    try:
+        return runlog.bench_figures(run / "spec", bench, corner)
+    except ValueError as error:
+        raise RecordError(str(error))
 
 
 def simulate(name, title, header, model, source, analysis):

@@ -1,8 +1,11 @@
 #!/usr/bin/env python3
 """Prints the trim-step table of the datasheet from a run of `make trim-step`."""
-import re
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from meas import runlog  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 STEPS = ["0to7", "7to0", "3to4", "4to3"]
@@ -11,19 +14,11 @@ FIGURES = [("glitch_na", "glitch, nA", "{:+.0f}"), ("settle_us", "within 200 nA 
 
 
 def figures(run, corner):
-    log = run / "spec" / "trim_step" / corner / "command.log"
-    if not log.exists():
-        raise SystemExit(f"missing {log}")
-    values = {}
-    for line in log.read_text().splitlines():
-        match = re.match(r"^(\w+) = ([-+0-9.eE]+)$", line)
-        if match:
-            values[match.group(1)] = float(match.group(2))
     needed = [f"{key}_{step}" for key, _, _ in FIGURES for step in STEPS]
-    missing = [name for name in needed if name not in values]
-    if missing:
-        raise SystemExit(f"{log}: no {', '.join(missing)}")
-    return values
+    try:
+        return runlog.bench_figures(run / "spec", "trim_step", corner, needed)
+    except ValueError as error:
+        raise SystemExit(str(error))
 
 
 def main(argv):
