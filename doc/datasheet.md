@@ -247,8 +247,10 @@ that also saves the sequencer's outputs (`vdd_ok` 16 ns after the fall of
 `pd`, `bias_en` at 0.3 us, the clamps released at 2.5 us, `ready` at 4.3 us,
 every block extracted). Its `pd` falls with a clock edge, which comes before
 `vdd_ok` and so does not count. A `pd` that falls more than 25 ns before an
-edge lets that edge count and gets `ready` up to one cycle sooner, so 4.3 us
-at 10 MHz is the longest wake-up.
+edge lets that edge count and gets `ready` up to one cycle sooner, and one
+that falls less than 25 ns before an edge waits for the next, so the longest
+wake-up at 10 MHz is 43 cycles plus the detector's 25 ns, 4.33 us, worked from
+the counts.
 `out` is not valid during the precharge: as the bias bank and the OTA come up
 it swings by more than full scale for a few hundred nanoseconds and then rests
 at a level set by the clamped core, not by the input. After the release it
