@@ -309,7 +309,8 @@ def power_on_case(env, params, vccd_first):
 
 def bench_power_on(env):
     code, params = searched(env)
-    figures = {"code": code}
+    # the ramp is printed, so a run with SIGNOFF_RAMP_US set shows it beside its figures
+    figures = {"code": code, "ramp_us": float(os.environ.get("SIGNOFF_RAMP_US", "10"))}
     for vccd_first, label in ((0, "together"), (1, "vccd_first")):
         for key, value in power_on_case(env, params, vccd_first).items():
             figures[f"{key}_{label}"] = value

@@ -265,7 +265,7 @@ CI run named in the README unless the row says otherwise.
        with several edges in both directions, a tone with a start-up
        transient, unequal margins in both orders, the tie in both
        orders, and an analytic reference written out as polynomials.
-     - ``tests/`` (94 cases in ``make test``)
+     - ``tests/`` (98 cases in ``make test``)
    * - U10
      - With ``vdd`` ramping 0 to 1.62 V in 10 us and ``rst_n`` high, the
        sequencer counted during the ramp and ``ready`` rose with the output

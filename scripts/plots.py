@@ -15,7 +15,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from meas import rawfile, response  # noqa: E402
+from meas import rawfile, response, runlog  # noqa: E402
 
 RUN = ROOT / "build" / "signoff" / "loncaf" / "spec"
 LABEL = "every block extracted, CI run"
@@ -24,10 +24,10 @@ OUT = ROOT / "doc" / "img"
 
 
 def chosen_code(corner):
-    for line in (RUN / "trim" / corner / "command.log").read_text().splitlines():
-        if line.startswith("code = "):
-            return int(float(line.split("=")[1]))
-    raise SystemExit(f"no code in the trim log of {corner}")
+    try:
+        return int(runlog.bench_figures(RUN, "trim", corner, ["code"])["code"])
+    except ValueError as error:
+        raise SystemExit(str(error))
 
 
 def response_plot():
