@@ -171,7 +171,7 @@ T7. Their figures were measured on the schematic outside CI.
      - ``loop`` at every corner
 
 A review of the drawn core, the fitter, the measurement tests and the
-datasheet against a clean-clone CI run added cases U1 to U12. Each was found
+datasheet against a clean-clone CI run added cases U1 to U13. Each was found
 on the landed commit outside CI. The figures under "Covered by" come from the
 CI run named in the README unless the row says otherwise.
 
@@ -298,3 +298,9 @@ CI run named in the README unless the row says otherwise.
      - datasheet
      - Added, and 18 cycles (1.8 us).
      - read against the CI run
+   * - U13
+     - At code 0 ``ready`` rose with the output outside its 1% band
+       (ff_cold at 11 MHz, tt at 10 MHz).
+     - datasheet
+     - At code 0 the datasheet says to wait 5 us after ``pd`` falls.
+     - none in CI

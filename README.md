@@ -167,7 +167,7 @@ plots are drawn with `$PYTHON_EXE scripts/layout_png.py GDS PNG`.
 | `bias_en`, `rep_en`, `clamp` | internal | from `loncaf_seq` to the analog top |
 | `vdd_ok` | internal | from the analog top's vdd-good detector to `loncaf_seq` |
 | `clk`, `rst_n`, `pd` | in | sequencer clock (10 MHz), reset, power-down request (`pd` also enables the detector) |
-| `ready` | out | output valid |
+| `ready` | out | output valid, except at code 0 (see the datasheet's Power-down and wake-up) |
 
 ### Pin levels
 

@@ -5,7 +5,7 @@ load-current telemetry. A sense mirror pushes 0 to 20 uA into `in`, and `out`
 returns a second-order Butterworth low-pass copy of it at 1 MHz, as a current of
 plus or minus 10 uA around zero into the ADC's input resistor. The macro has a
 power-down state and wakes up under its own sequencer, which raises `ready` once
-the output is valid.
+the output is valid, except at code 0 (see Power-down and wake-up).
 
 The filter is one MO-CCCFTA with two grounded MIM capacitors. The input enters
 the follower's low-impedance node `f` (the pin `in`), where C1 sits, and a 10 uA
@@ -47,7 +47,7 @@ Q alone.
 | `clk` | in | CMOS levels on `vccd` | sequencer clock, 10 MHz |
 | `rst_n` | in | CMOS levels on `vccd` | asynchronous reset, active low |
 | `pd` | in | CMOS levels on `vccd` | power-down request, asynchronous, active high, to the sequencer and the vdd-good detector |
-| `ready` | out | CMOS levels on `vccd` | output valid |
+| `ready` | out | CMOS levels on `vccd` | output valid, except at code 0 (see Power-down and wake-up) |
 
 `bias_en`, `rep_en` and `clamp` run from the sequencer to the analog top, and
 `vdd_ok` from the analog top's vdd-good detector back to the sequencer.
@@ -181,8 +181,8 @@ The glitch comes from the bias lines slewing to their new currents, and the
 slow drift from `vrz`, whose 5 Mohm and 7 pF filter follows the new level with
 a time constant of 35 us. Where the output must stay within its accuracy, the
 system changes the code through a power-down cycle: raise `pd`, set the new
-code, lower `pd`, and wait for `ready` (4.3 us), because the wake-up bypasses
-the reference filters.
+code, lower `pd`, and wait for `ready` (4.3 us), or 5 us after the fall of `pd`
+at code 0, because the wake-up bypasses the reference filters.
 
 ### Drift after a trim at one temperature
 
@@ -256,7 +256,10 @@ it swings by more than full scale for a few hundred nanoseconds and then rests
 at a level set by the clamped core, not by the input. After the release it
 enters its 1% band 3.32 to 4.09 us after the fall of `pd` and moves by at most
 0.29% after `ready` (extracted CI run). The system must ignore `out` until
-`ready` is high.
+`ready` is high. At code 0 the bias comes up slowest, and `ready` was seen to
+rise while the output was still outside its 1% band (ff_cold with an 11 MHz
+clock, and tt at 10 MHz). At code 0 the system must ignore `out` until 5 us
+after the fall of `pd`.
 
 The counts are parameters of the RTL (PRECHARGE_CYCLES 22, SETTLE_CYCLES 19,
 the latter counted from the release decision, one cycle before the clamps
@@ -266,8 +269,8 @@ open), so every time scales with the clock period. The clock must lie between
 cycles before `ready` last 1.64 us, against the 1.59 us that the output takes
 to come within 1% after the release at ff_hot (extracted CI run). At 9 MHz the
 wake-up takes at most 43 cycles and 25 ns, 4.8 us, against the 5 us limit.
-These bounds are worked from the counts and the 10 MHz runs. Only 10 MHz was
-simulated with the transistors.
+These bounds are worked from the counts and the 10 MHz runs at each corner's
+trimmed code. They do not cover code 0, where an 11 MHz clock was seen to fail.
 
 ![Wake-up](img/wake.png)
 
