@@ -48,13 +48,14 @@ $(OSDI): model/loncaf.va
 	mkdir -p $(@D)
 	openvaf $< -o $@
 
-# drawn blocks, each from its own Magic script, run in build/layout
+# drawn blocks, each from its own Magic script, run in build/layout. The script
+# is named relative to that folder because Magic splits a path with spaces.
 layout: $(LAYOUTS)
 
 build/layout/%.gds: layout/%.tcl
 	mkdir -p $(@D)
 	rm -f $(@D)/$*.mag $@
-	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $*.log 2>&1 < /dev/null
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 < /dev/null
 	test -s $@
 
 # The whole-circuit benches simulate each drawn block from signoff's extraction

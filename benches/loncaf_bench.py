@@ -53,6 +53,11 @@ def subckt_names(path):
             if line.lower().startswith(".subckt") and len(line.split()) > 1}
 
 
+def include(path):
+    """An include line; quoted, because a clone's folder may have spaces."""
+    return f'.include "{path}"'
+
+
 def schematic_includes(env):
     """Schematics of the blocks that the configuration leaves out of its netlist.
 
@@ -62,7 +67,7 @@ def schematic_includes(env):
     missing = [block for block in BLOCKS if block not in subckt_names(env["SIGNOFF_NETLIST"])]
     if missing:
         log(f"schematics from ip/: {', '.join(missing)}")
-    return [f".include {ROOT / 'ip' / (block + '.spice')}" for block in missing]
+    return [include(ROOT / "ip" / f"{block}.spice") for block in missing]
 
 
 def spice_init():
@@ -90,11 +95,11 @@ def run_deck(env, name, body, params="", netlist=""):
     title, _, rest = body.partition("\n")
     deck = "\n".join([
         title,
-        f".include {env['SIGNOFF_HEADER']}",
-        f".include {env['SIGNOFF_NETLIST']}",
+        include(env["SIGNOFF_HEADER"]),
+        include(env["SIGNOFF_NETLIST"]),
         *schematic_includes(env),
-        f".include {ROOT / 'ip' / 'loncaf.spice'}",
-        f".include {ROOT / 'benches' / 'fixture.spice'}",
+        include(ROOT / "ip" / "loncaf.spice"),
+        include(ROOT / "benches" / "fixture.spice"),
         netlist,
         params,
         rest.replace("$ROOT", str(ROOT)),

@@ -26,7 +26,7 @@ Cpd pd 0 5f
 
 * wake-up sequencer as the kit's cells on its own supply vccd, so that its
 * current is simulated too
-.include $ROOT/build/generated/loncaf_seq_cells.spice
+.include "$ROOT/build/generated/loncaf_seq_cells.spice"
 Xseq clk rst_n pd vdd_ok bias_en rep_en clamp ready vccd 0 loncaf_seq_cells
 Cready ready 0 10f
 

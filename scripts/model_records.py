@@ -35,8 +35,8 @@ STEP_AT = 2e-6
 STEP_EDGE = 10e-9
 
 DECK = """Loncaf model record, {title}
-.include {header}
-.include {fixture}
+.include "{header}"
+.include "{fixture}"
 Vdd vdd 0 {{vdd}}
 Ven en 0 {{vdd}}
 {source}
@@ -49,7 +49,7 @@ Vmid mid 0 {{vdd/2}}
 .options sparse reltol=1e-5
 .control
 set num_threads=1
-pre_osdi {osdi}
+pre_osdi '{osdi}'
 {analysis}
 .endc
 .end
