@@ -3,13 +3,15 @@
 import json
 import os
 import re
+import shutil
 import signal
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIG = ROOT / "flow" / "config.mk"
+SOURCES = ("flow/config.mk", "flow/loncaf_seq.sdc", "rtl/loncaf_seq.sv")
 # generous bound on a run of about a minute, so that a hung step fails
 FLOW_TIMEOUT = 900
 
@@ -38,13 +40,13 @@ class FlowError(RuntimeError):
     pass
 
 
-def make_variable(name):
+def make_variable(config, name):
     """A variable of the design configuration as make expands it."""
-    result = subprocess.run(["make", "--no-print-directory", "-f", str(CONFIG), "-f", "-", "show"],
+    result = subprocess.run(["make", "--no-print-directory", "-f", str(config), "-f", "-", "show"],
                             input=f"show:\n\t@echo $({name})\n", capture_output=True, text=True)
     value = result.stdout.strip()
     if result.returncode != 0 or not value:
-        raise FlowError(f"{name} not set in {CONFIG}")
+        raise FlowError(f"{name} not set in {config}")
     return value
 
 
@@ -61,12 +63,28 @@ def main():
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home:
         raise FlowError("FLOW_HOME is not set")
-    work = folder / "orfs"
 
+    # The flow's Makefile splits paths at spaces, and a clone may sit in a
+    # folder that has them, so the flow runs on a copy of its sources under
+    # /tmp, and its work folder moves into the run folder afterwards.
+    stage = Path(tempfile.mkdtemp(prefix="loncaf_flow_", dir="/tmp"))
+    try:
+        for name in SOURCES:
+            (stage / name).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copyfile(ROOT / name, stage / name)
+        return run_flow(stage / "flow" / "config.mk", stage / "orfs", folder, flow_home)
+    finally:
+        if (stage / "orfs").is_dir():
+            shutil.rmtree(folder / "orfs", ignore_errors=True)
+            shutil.move(stage / "orfs", folder / "orfs")
+        shutil.rmtree(stage, ignore_errors=True)
+
+
+def run_flow(config, work, folder, flow_home):
     # stock flow, RTL to routed and reported block
     env = dict(os.environ, NUM_CORES="3")
     with open(folder / "flow.log", "w") as log:
-        make = subprocess.Popen(["make", "-C", flow_home, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}"],
+        make = subprocess.Popen(["make", "-C", flow_home, f"DESIGN_CONFIG={config}", f"WORK_HOME={work}"],
                                 stdout=log, stderr=subprocess.STDOUT, env=env, start_new_session=True)
         try:
             make.wait(timeout=FLOW_TIMEOUT)
@@ -90,7 +108,7 @@ def main():
         raise FlowError(f"no {missing} in 5_2_route.json")
 
     # slack at each corner apart
-    slow, fast = make_variable("SLOW_LIB_FILES"), make_variable("FAST_LIB_FILES")
+    slow, fast = make_variable(config, "SLOW_LIB_FILES"), make_variable(config, "FAST_LIB_FILES")
     (folder / "corners.tcl").write_text(STA_SCRIPT.format(results=results, slow=slow, fast=fast))
     result = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", "-threads", "1", "corners.tcl"],
                             cwd=folder, capture_output=True, text=True)
