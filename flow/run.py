@@ -11,7 +11,6 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = ("flow/config.mk", "flow/loncaf_seq.sdc", "rtl/loncaf_seq.sv")
 # generous bound on a run of about a minute, so that a hung step fails
 FLOW_TIMEOUT = 900
 
@@ -65,13 +64,12 @@ def main():
         raise FlowError("FLOW_HOME is not set")
 
     # The flow's Makefile splits paths at spaces, and a clone may sit in a
-    # folder that has them, so the flow runs on a copy of its sources under
+    # folder that has them, so the flow runs on a copy of flow/ and rtl/ under
     # /tmp, and its work folder moves into the run folder afterwards.
     stage = Path(tempfile.mkdtemp(prefix="loncaf_flow_", dir="/tmp"))
     try:
-        for name in SOURCES:
-            (stage / name).parent.mkdir(parents=True, exist_ok=True)
-            shutil.copyfile(ROOT / name, stage / name)
+        for name in ("flow", "rtl"):
+            shutil.copytree(ROOT / name, stage / name)
         return run_flow(stage / "flow" / "config.mk", stage / "orfs", folder, flow_home)
     finally:
         if (stage / "orfs").is_dir():
