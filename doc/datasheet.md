@@ -258,7 +258,8 @@ enters its 1% band 3.32 to 4.09 us after the fall of `pd` and moves by at most
 0.29% after `ready` (extracted CI run). The system must ignore `out` until
 `ready` is high. At code 0 the bias comes up slowest, and `ready` was seen to
 rise while the output was still outside its 1% band (ff_cold with an 11 MHz
-clock, and tt at 10 MHz). At code 0 the system must ignore `out` until 5 us
+clock, and tt at 10 MHz, in a run of the whole macro outside CI with every
+block extracted). At code 0 the system must ignore `out` until 5 us
 after the fall of `pd`.
 
 The counts are parameters of the RTL (PRECHARGE_CYCLES 22, SETTLE_CYCLES 19,
