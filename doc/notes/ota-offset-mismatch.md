@@ -35,4 +35,4 @@ All figures are schematic. Offset and Q spreads are from `signoff sim` of the `d
 
 ## The shipped circuit
 
-The table's figures come from the schematic before the follower's later changes (`cf-offset.md`). The shipped circuit, with every block extracted, gives a sample sigma of 388 nA over the same 20 seeds at tt in the CI run named in the README. Earlier CI runs gave 421 nA (core extracted, code 3 at tt) and 460 nA (every block extracted, code 4 at tt, before the detector's slope guard). With 20 samples the sample sigma is itself uncertain by about 16% (one standard error), so these differ by no more than the sampling allows; each is over twice the 200 nA goal. The three attempts are recorded in `doc/records/dc-offset-mismatch-1.md` to `-3.md`.
+The table's figures come from the schematic before the follower's later changes (`cf-offset.md`). The shipped circuit, with every block extracted, gives a sample sigma of 388 nA over the same 20 seeds at tt in the CI run named in the README. Earlier CI runs gave 421 nA (core extracted, code 3 at tt) and 460 nA (every block extracted, code 4 at tt, before the detector's slope guard). With 20 samples the sample sigma is itself uncertain by about 16% (one standard error), so these differ by no more than the sampling allows; each is over twice the 200 nA goal. The three attempts are recorded in `doc/records/dc-offset-mismatch-1.md` to `-3.md`, each with a rerun of 2026-12-26 on the shipped circuit. There the OTA's copies at W 72 L 3 and W 40 L 4 give 276 nA but Q 0.902 at ff_hot, and W 56 L 2.5 gives 333 nA and Q 0.853 at ff_cold (schematic OTA, every other block extracted).

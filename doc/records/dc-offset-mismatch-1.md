@@ -13,3 +13,18 @@ Run: `signoff sim signoff/loncaf.toml dc --samples 20` and `trim --samples 20` a
 | least phase margin | 56.5 deg | 45 deg |
 
 Not kept, because it fails the Q row at ff. The larger diodes put the mirror pole at 9.6 MHz, inside the gm path, and every degree of extra phase at 1 MHz raises Q by about 1.9%. The offset row is still missed at 327 nA.
+
+## On the shipped circuit
+
+The same sizes, W 72 L 3 for the pmos leg copies and their diodes and W 40 L 4 for the nmos leg copies, in the shipped OTA schematic.
+
+Run of 2026-12-26 on a copy of commit 589240f whose `signoff/loncaf.toml` leaves out the loncaf_ota [[cell]] entry, so that the OTA is simulated from its schematic and every other block extracted: `signoff sim signoff/loncaf.toml trim --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` and `signoff sim signoff/loncaf.toml dc --corner tt --samples 20` (signoff's default seed, as in CI). The first column is the same runs with the shipped schematic, which gives 397 nA where CI, with every block extracted, gives 388 nA.
+
+| Figure | Shipped OTA | W 72 L 3, W 40 L 4 | Limit |
+|---|---|---|---|
+| offset sigma, 20 samples at tt | 397 nA | 276 nA | 200 nA |
+| Q after trim at ff_cold, ff_hot | 0.829, 0.825 | 0.901, 0.902 | 0.85 |
+| Q after trim over the five corners | 0.728 to 0.829 | 0.772 to 0.902 | 0.6 to 0.85 |
+| f0 after trim over the five corners | 0.964 to 1.017 MHz | 0.983 to 1.036 MHz | 0.95 to 1.05 MHz |
+
+The offset falls, but the lower mirror pole lifts Q by 0.07 to 0.08 at ff, past the limit without mismatch. This is the least offset of the attempts, and it is not kept.
